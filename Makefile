@@ -8,7 +8,7 @@ LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq cells clean
+.PHONY: all seq cells test unit signoff strike clean
 
 all: seq cells
 
@@ -26,6 +26,20 @@ cells: cells/bgr_qarray.spice
 
 cells/bgr_qarray.spice: scripts/gen_qarray.py
 	$(PYTHON) scripts/gen_qarray.py > $@
+
+# Tests
+# The unit tests cover the project's own scripts; signoff judges the circuit.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/mocir.toml
+
+# Main job: the whole circuit at tt through a strike on branch A
+strike: all
+	signoff sim signoff/mocir.toml function --corner tt
 
 clean:
 	rm -rf $(BUILD)

@@ -21,7 +21,12 @@ XQ leg1 q2 vss bgr_qarray
 XR0 leg2  q2   vss rppd w=0.5u l=66u
 XR1 leg1  vss  vss rppd w=0.5u l=561u
 XR2 leg2  vss  vss rppd w=0.5u l=561u
-XR3 vinit vss  vss rppd w=0.5u l=330u
+XR3 vinit vss  vss rppd w=0.5u l=318u
+
+* leg1 balance
+* Q2 and R0 hang about 1.2 pF more on leg2 than Q1 puts on leg1. Without this cap
+* leg2 lags leg1 after a large step and the loop settles into a limit cycle.
+XCB  leg1 vss cap_cmim w=28u l=28u
 
 * ------------------------------------------------------------------------------
 * Error amplifier
@@ -34,20 +39,22 @@ XMN2 a1    leg2 tail vss sg13_lv_nmos w=32u l=15u ng=1 as=9.6p ad=9.6p ps=64.6u 
 XMT  tail  nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * Mirror load
-XML1 load  load vdda vdda sg13_lv_pmos w=4u l=12u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XML2 a1    load vdda vdda sg13_lv_pmos w=4u l=12u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XML1 load  load vdda vdda sg13_lv_pmos w=16u l=6u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XML2 a1    load vdda vdda sg13_lv_pmos w=16u l=6u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 
 * Second stage
-* W/L is six times the load's at six times the current, so a1 sits at the load's VSG.
-XMS  amp_out a1 vdda vdda sg13_lv_pmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* XMS is six loads at six times the load current, so a change of nbias moves its
+* current and the sink's alike. A ratio error here lets nbias, which follows pg,
+* feed back positively through the sink.
+XMS  amp_out a1 vdda vdda sg13_lv_pmos w=24u l=1.5u ng=1 as=7.2p ad=7.2p ps=48.6u pd=48.6u
 
 * Cascoded output sink
-XMK  amp_out casc sink vss sg13_lv_nmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-XMI  sink nbias vss vss sg13_lv_nmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XMK  amp_out casc sink vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMI  sink nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * Miller compensation
-XCC  a1 zero cap_cmim w=52u l=52u
-XRZ  zero amp_out vss rppd w=0.5u l=33u
+XCC  a1 zero cap_cmim w=48u l=48u
+XRZ  zero amp_out vss rppd w=0.5u l=99u
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -70,11 +77,16 @@ XMB4 casc casc vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u p
 * Start-up
 * ------------------------------------------------------------------------------
 
-* A weak pull-up holds startup high while vinit is low, so XMU3 pulls the mirror
-* gate down. Once vinit passes the NMOS threshold only the pull-up current flows.
-XMU1 startup vss vdda vdda sg13_lv_pmos w=0.3u l=20u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* XMU1 and XMU2 form a low-threshold inverter on vinit. While vinit is low XMU3
+* pulls the mirror gate down. The long pull-up keeps the running current small.
+XMU1 startup vinit vdda vdda sg13_lv_pmos w=0.3u l=20u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMU2 startup vinit vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMU3 pg startup vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMU3 pg startup vss vss sg13_lv_nmos w=0.3u l=3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* Grounding leg2 as well turns the amplifier towards more current. A stopped core
+* keeps leg2 above leg1 for microseconds at ss_cold, because Q2 holds its charge,
+* and without this the amplifier fights the pull-down.
+XMU4 leg2 startup vss vss sg13_lv_nmos w=0.3u l=3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * ------------------------------------------------------------------------------
 * Wire loads
