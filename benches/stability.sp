@@ -19,16 +19,16 @@ Xbuffer vdda 0 vinit_a vbuf_a inn_a nbias_a ugbuf
 Vbuffer inn_a vbuf_a dc 0 ac 0
 Ibuffer 0 inn_a dc 0 ac 0
 Xladder vdda 0 vbuf_a hi_ref_a lo_ref_a wcode0 wcode1 wcode2 wcode3 nbias_a tap_ladder
-Xhigh   vdda 0 vout hi_ref_a hi_a nbias_a win_comp
-Xlow    vdda 0 lo_ref_a vout lo_a nbias_a win_comp
+Xhigh   vdda 0 vout hi_ref_a hi_a nbias_a nbias_b win_comp
+Xlow    vdda 0 lo_ref_a vout lo_a nbias_a nbias_b win_comp
 Xdrive  vdda 0 0 en_a en_b_a tg_drive
 Xswitch vbuf_a vout en_a en_b_a vdda 0 iso_switch
 
 * Branch B, shared pair and hold capacitor, both gates closed
 Xb vdda 0 vout 0 vbuf_b hi_ref_b lo_ref_b hi_b lo_b nbias_b
-+ wcode0 wcode1 wcode2 wcode3 mocir_branch
-Xdiff_high vdda 0 vbuf_b hi_ref_a hi_d nbias_a win_comp
-Xdiff_low  vdda 0 lo_ref_a vbuf_b lo_d nbias_a win_comp
++ nbias_a wcode0 wcode1 wcode2 wcode3 mocir_branch
+Xdiff_high vdda 0 vbuf_b hi_ref_a hi_d nbias_a nbias_b win_comp
+Xdiff_low  vdda 0 lo_ref_a vbuf_b lo_d nbias_a nbias_b win_comp
 Xhold vout 0 cout
 Xldo  vout 0 cap_cmim w=25.8u l=25.8u
 

@@ -11,14 +11,22 @@ Rdda vdda_s vdda 1
 Vddd vddd_s 0 pwl(0 0 10u {vddd})
 Rddd vddd_s vddd 1
 
+* Core B held off
+* hold_b_us > 0 pulls B's mirror gate to VDDA until then, so the cores start
+* apart, as a slow core or a brown-out without reset would.
+.param hold_b_us = 0
+.param hold_b    = {hold_b_us > 0 ? 20u : 0}
+.param hold_end  = {max(hold_b_us, 1) * 1u}
+Ihold vdda xtop.xb.pg pwl(0 {hold_b} {hold_end} {hold_b} {hold_end + 1u} 0)
+
 * Reset from VDDD through an RC of 2 us
 Rrst vddd rst_n 200k
 Crst rst_n 0 10p
 
 .control
 set num_threads=1
-save v(vout) v(xtop.xa.vinit) v(xtop.xb.vinit) v(iso_a) v(iso_b) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
-tran 10n 25u uic
+save v(vout) v(xtop.vbuf_a) v(xtop.vbuf_b) v(xtop.xa.vinit) v(xtop.xb.vinit) v(iso_a) v(iso_b) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
+tran 10n 30u uic
 
 * Settling of each core to 1 % of its final value, from the start of the ramp
 let settle = 0
@@ -41,6 +49,9 @@ let vout_settle = settle_vout * 1e6
 let half = v(vdda)[length(time) - 1] / 2
 let gate_a = v(xtop.xa.en)[length(time) - 1] > half
 let gate_b = v(xtop.xb.en)[length(time) - 1] > half
+let gates_closed = gate_a + gate_b
+let vbuf_mean = (v(xtop.vbuf_a)[length(time) - 1] + v(xtop.vbuf_b)[length(time) - 1]) / 2
+let vout_error = abs(final_vout - vbuf_mean) * 1e3
 meas tran iso_a_peak max v(iso_a) from=0 to=25u
 meas tran iso_b_peak max v(iso_b) from=0 to=25u
 
@@ -49,6 +60,8 @@ echo "settle_a_us = $&settle_a"
 echo "settle_b_us = $&settle_b"
 echo "vout_settle_us = $&vout_settle"
 echo "vout_final_v = $&final_vout"
+echo "gates_closed_end = $&gates_closed"
+echo "vout_error_mv = $&vout_error"
 echo "gate_a_closed_end = $&gate_a"
 echo "gate_b_closed_end = $&gate_b"
 echo "iso_a_peak_v = $&iso_a_peak"

@@ -18,10 +18,15 @@ XMP3 vinit pg vdda vdda sg13_lv_pmos w=16u l=8u ng=1 as=4.8p ad=4.8p ps=32.6u pd
 XQ leg1 q2 vss bgr_qarray
 
 * Core resistors, rppd units of w=0.5u l=33u
-XR0 leg2  q2   vss rppd w=0.5u l=66u
+XR0 leg2  q2   vss rppd w=0.5u l=67u
 XR1 leg1  vss  vss rppd w=0.5u l=561u
 XR2 leg2  vss  vss rppd w=0.5u l=561u
-XR3 vinit vss  vss rppd w=0.5u l=318u
+XR3 vinit vss  vss rppd w=0.5u l=321u
+
+* Output filter
+* XMP3 sits outside the loop, so its output conductance passes a fast VDDA edge
+* to vinit. About 6 pF with R3 gives 1 us and holds a 1 V/us edge under 3 mV.
+XCV  vinit vss cap_cmim w=64u l=64u
 
 * leg1 balance
 * Q2 and R0 hang about 1.2 pF more on leg2 than Q1 puts on leg1. Without this cap
@@ -43,10 +48,10 @@ XML1 load  load vdda vdda sg13_lv_pmos w=16u l=6u ng=1 as=4.8p ad=4.8p ps=32.6u 
 XML2 a1    load vdda vdda sg13_lv_pmos w=16u l=6u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 
 * Second stage
-* XMS is six loads at six times the load current, so a change of nbias moves its
-* current and the sink's alike. A ratio error here lets nbias, which follows pg,
-* feed back positively through the sink.
-XMS  amp_out a1 vdda vdda sg13_lv_pmos w=24u l=1.5u ng=1 as=7.2p ad=7.2p ps=48.6u pd=48.6u
+* XMS is four loads at four times the load current, so a change of nbias or vdda
+* moves its current and the sink's alike. A ratio error here shows up as offset
+* that follows vdda, and a weaker XMS lets the sink latch pg low at ss_cold.
+XMS  amp_out a1 vdda vdda sg13_lv_pmos w=16u l=1.5u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 
 * Cascoded output sink
 XMK  amp_out casc sink vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt mocir_branch vdda vss vout iso vbuf hi_ref lo_ref trip_hi trip_lo nbias
-+ wcode0 wcode1 wcode2 wcode3
++ nbias_other wcode0 wcode1 wcode2 wcode3
 
 * Core and buffer
 * amp_out and pg are the core's loop break, joined here.
@@ -11,9 +11,11 @@ Xcore   vdda vss vinit pg pg nbias bgr_core
 Xbuffer vdda vss vinit vbuf vbuf nbias ugbuf
 
 * Window
+* The comparators take half their tail from the other branch's nbias, so a
+* stopped core still trips its own branch.
 Xladder vdda vss vbuf hi_ref lo_ref wcode0 wcode1 wcode2 wcode3 nbias tap_ladder
-Xhigh   vdda vss vout hi_ref trip_hi nbias win_comp
-Xlow    vdda vss lo_ref vout trip_lo nbias win_comp
+Xhigh   vdda vss vout hi_ref trip_hi nbias nbias_other win_comp
+Xlow    vdda vss lo_ref vout trip_lo nbias nbias_other win_comp
 
 * Isolation
 Xdrive  vdda vss iso en en_b tg_drive

@@ -2,10 +2,13 @@
 * win_comp.spice    Continuous-time window comparator with hysteresis
 * ==============================================================================
 
-.subckt win_comp vdda vss inp inn out nbias
+.subckt win_comp vdda vss inp inn out nbias nbias_alt
 
 * tail source
-XM0   tail     nbias    vss      vss  sg13_lv_nmos w=4u    l=2u    ng=2 as=1.2p   ad=0.6p   ps=9.2u  pd=4.6u   $ two nbias units, 4 uA sets preamp speed
+* One unit from each branch's nbias, so the comparator keeps working at half
+* speed while either core is stopped.
+XM0   tail     nbias     vss      vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u   $ one nbias unit, half the 4 uA tail
+XM0B  tail     nbias_alt vss      vss  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u   $ the other branch's unit
 
 * input pair
 XM1   load_p   inp      tail     vss  sg13_lv_nmos w=20u   l=2u    ng=4 as=4.5p   ad=3p     ps=31.8u pd=21.2u  $ 40 um2 for offset, weak inversion keeps tail VDS

@@ -295,20 +295,21 @@ XMP1 leg1 pg vdda vdda sg13_lv_pmos w=16u l=8u ng=1 as=4.8p ad=4.8p ps=32.6u pd=
 XMP2 leg2 pg vdda vdda sg13_lv_pmos w=16u l=8u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XMP3 vinit pg vdda vdda sg13_lv_pmos w=16u l=8u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XQ leg1 q2 vss bgr_qarray
-XR0 leg2 q2 vss rppd w=0.5u l=66u
+XR0 leg2 q2 vss rppd w=0.5u l=67u
 XR1 leg1 vss vss rppd w=0.5u l=561u
 XR2 leg2 vss vss rppd w=0.5u l=561u
-XR3 vinit vss vss rppd w=0.5u l=330u
+XR3 vinit vss vss rppd w=0.5u l=321u
+XCB leg1 vss cap_cmim w=28u l=28u
 XMN1 load leg1 tail vss sg13_lv_nmos w=32u l=15u ng=1 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 XMN2 a1 leg2 tail vss sg13_lv_nmos w=32u l=15u ng=1 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 XMT tail nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XML1 load load vdda vdda sg13_lv_pmos w=12u l=9u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XML2 a1 load vdda vdda sg13_lv_pmos w=12u l=9u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XMS amp_out a1 vdda vdda sg13_lv_pmos w=8u l=1.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XML1 load load vdda vdda sg13_lv_pmos w=16u l=6u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XML2 a1 load vdda vdda sg13_lv_pmos w=16u l=6u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XMS amp_out a1 vdda vdda sg13_lv_pmos w=16u l=1.5u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XMK amp_out casc sink vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMI sink nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XCC a1 zero cap_cmim w=52u l=52u
-XRZ zero amp_out vss rppd w=0.5u l=33u
+XCC a1 zero cap_cmim w=48u l=48u
+XRZ zero amp_out vss rppd w=0.5u l=99u
 XRF pg pg_filt vss rppd w=0.5u l=396u
 XCF pg_filt vdda cap_cmim w=26u l=26u
 XMB1 nbias pg_filt vdda vdda sg13_lv_pmos w=9u l=8u ng=1 as=2.7p ad=2.7p ps=18.6u pd=18.6u
@@ -317,7 +318,8 @@ XMB3 casc pg_filt vdda vdda sg13_lv_pmos w=4.5u l=8u ng=1 as=1.35p ad=1.35p ps=9
 XMB4 casc casc vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMU1 startup vinit vdda vdda sg13_lv_pmos w=0.3u l=20u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMU2 startup vinit vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMU3 pg startup vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMU3 pg startup vss vss sg13_lv_nmos w=0.3u l=3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMU4 leg2 startup vss vss sg13_lv_nmos w=0.3u l=3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 CW1 vinit vss 5f
 CW2 a1    vss 5f
 CW3 pg    vss 5f

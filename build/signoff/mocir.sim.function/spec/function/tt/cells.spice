@@ -1,28 +1,31 @@
 * The cells of bench function
 * win_comp
-.subckt win_comp vdda vss inp inn out nbias
-XM0 tail nbias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.9p ad=0.6p ps=6.9u pd=4.6u
-XM1 load_p inp tail vss sg13_lv_nmos w=20u l=2u ng=4 as=4.5p ad=3p ps=16.2u pd=10.8u
-XM2 load_n inn tail vss sg13_lv_nmos w=20u l=2u ng=4 as=4.5p ad=3p ps=16.2u pd=10.8u
-XM3 load_p load_p vdda vdda sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XM4 load_n load_n vdda vdda sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XM6 gain load_p vdda vdda sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XM5 sink load_n vdda vdda sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XM7 sink sink vss vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
-XM8 gain sink vss vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
-XMHU gain load_p hold_up vdda sg13_lv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XMSU hold_up gain_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMHD sink load_n hold_dn vdda sg13_lv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XMSD hold_dn out vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI1N gain_b gain vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI1P gain_b gain vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+.subckt win_comp vdda vss inp inn out nbias nbias_alt
+XM0 tail nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM0B tail nbias_alt vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM1 load_p inp tail vss sg13_lv_nmos w=20u l=2u ng=4 as=4.5p ad=3p ps=31.8u pd=21.2u
+XM2 load_n inn tail vss sg13_lv_nmos w=20u l=2u ng=4 as=4.5p ad=3p ps=31.8u pd=21.2u
+XM3 load_p load_p vdda vdda sg13_lv_pmos w=2u l=2u ng=4 as=0.45p ad=0.3p ps=4.8u pd=3.2u
+XM4 load_n load_n vdda vdda sg13_lv_pmos w=2u l=2u ng=4 as=0.45p ad=0.3p ps=4.8u pd=3.2u
+XM6 gain load_p vdda vdda sg13_lv_pmos w=2.5u l=2u ng=5 as=0.45p ad=0.45p ps=4.8u pd=4.8u
+XM5 sink load_n vdda vdda sg13_lv_pmos w=2.5u l=2u ng=5 as=0.45p ad=0.45p ps=4.8u pd=4.8u
+XM7 sink sink vss vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XM8 gain sink vss vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMHU hold_up load_p vdda vdda sg13_lv_pmos w=0.15u l=6u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMSU gain gain_b hold_up vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMHD hold_dn load_n vdda vdda sg13_lv_pmos w=0.15u l=6u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMSD sink out hold_dn vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI1N gain_b gain stack_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI1M stack_n gain vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI1P gain_b gain stack_p vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMI1Q stack_p gain vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMI2N out gain_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMI2P out gain_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
-CWP  load_p   vss  2f
-CWN  load_n   vss  2f
-CWS  sink     vss  2f
-CWG  gain     vss  2f
-CWB  gain_b   vss  1f
+CWLP  load_p   vss  2f
+CWLN  load_n   vss  2f
+CWS   sink     vss  2f
+CWG   gain     vss  2f
+CWGB  gain_b   vss  1f
 .ends win_comp
 
 * cout
@@ -342,20 +345,21 @@ XMP1 leg1 pg vdda vdda sg13_lv_pmos w=16u l=8u ng=1 as=4.8p ad=4.8p ps=32.6u pd=
 XMP2 leg2 pg vdda vdda sg13_lv_pmos w=16u l=8u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XMP3 vinit pg vdda vdda sg13_lv_pmos w=16u l=8u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XQ leg1 q2 vss bgr_qarray
-XR0 leg2 q2 vss rppd w=0.5u l=66u
+XR0 leg2 q2 vss rppd w=0.5u l=67u
 XR1 leg1 vss vss rppd w=0.5u l=561u
 XR2 leg2 vss vss rppd w=0.5u l=561u
-XR3 vinit vss vss rppd w=0.5u l=330u
+XR3 vinit vss vss rppd w=0.5u l=321u
+XCB leg1 vss cap_cmim w=28u l=28u
 XMN1 load leg1 tail vss sg13_lv_nmos w=32u l=15u ng=1 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 XMN2 a1 leg2 tail vss sg13_lv_nmos w=32u l=15u ng=1 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 XMT tail nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XML1 load load vdda vdda sg13_lv_pmos w=12u l=9u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XML2 a1 load vdda vdda sg13_lv_pmos w=12u l=9u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XMS amp_out a1 vdda vdda sg13_lv_pmos w=8u l=1.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XML1 load load vdda vdda sg13_lv_pmos w=16u l=6u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XML2 a1 load vdda vdda sg13_lv_pmos w=16u l=6u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XMS amp_out a1 vdda vdda sg13_lv_pmos w=16u l=1.5u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XMK amp_out casc sink vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMI sink nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XCC a1 zero cap_cmim w=52u l=52u
-XRZ zero amp_out vss rppd w=0.5u l=33u
+XCC a1 zero cap_cmim w=48u l=48u
+XRZ zero amp_out vss rppd w=0.5u l=99u
 XRF pg pg_filt vss rppd w=0.5u l=396u
 XCF pg_filt vdda cap_cmim w=26u l=26u
 XMB1 nbias pg_filt vdda vdda sg13_lv_pmos w=9u l=8u ng=1 as=2.7p ad=2.7p ps=18.6u pd=18.6u
@@ -364,7 +368,8 @@ XMB3 casc pg_filt vdda vdda sg13_lv_pmos w=4.5u l=8u ng=1 as=1.35p ad=1.35p ps=9
 XMB4 casc casc vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMU1 startup vinit vdda vdda sg13_lv_pmos w=0.3u l=20u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMU2 startup vinit vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMU3 pg startup vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMU3 pg startup vss vss sg13_lv_nmos w=0.3u l=3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMU4 leg2 startup vss vss sg13_lv_nmos w=0.3u l=3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 CW1 vinit vss 5f
 CW2 a1    vss 5f
 CW3 pg    vss 5f
@@ -374,21 +379,24 @@ CW5 leg2  vss 5f
 
 * ugbuf
 .subckt ugbuf vdda vss inp inn out nbias
-XM10 pb nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM14 rep nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM15 pb inp rep vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XM11 pb pb vdda vdda sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM12 vcas pb vdda vdda sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XM13 vcas vcas tail vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XM5 tail nbias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
-XM1 cp inp tail vss sg13_lv_nmos w=24u l=12u ng=4 as=5.4p ad=3.6p ps=37.8u pd=25.2u
-XM3 m inn tail vss sg13_lv_nmos w=24u l=12u ng=4 as=5.4p ad=3.6p ps=37.8u pd=25.2u
-XM2 x vcas cp vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.25p ad=1.5p ps=16.8u pd=11.2u
-XM6 m m vdda vdda sg13_lv_pmos w=6u l=6u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-XM7 x m vdda vdda sg13_lv_pmos w=6u l=6u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-XM8 out x vdda vdda sg13_lv_pmos w=20u l=0.3u ng=2 as=4.5p ad=3p ps=31.2u pd=20.6u
-XM9 out nbias vss vss sg13_lv_nmos w=12u l=2u ng=6 as=2.1p ad=1.8p ps=16.1u pd=13.8u
-XC1 cp out cap_cmim w=19.5u l=19.5u
+XM12 vcas pb vdda vdda sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM13 vcas vcas rep vss sg13_lv_nmos w=2u l=4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM5 tail nbias vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+XM1 cp inp tail vss sg13_lv_nmos w=32u l=6u ng=4 as=7.2p ad=4.8p ps=49.8u pd=33.2u
+XM3 cn inn tail vss sg13_lv_nmos w=32u l=6u ng=4 as=7.2p ad=4.8p ps=49.8u pd=33.2u
+XM2 x vcas cp vss sg13_lv_nmos w=40u l=0.5u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
+XM4 m vcas cn vss sg13_lv_nmos w=40u l=0.5u ng=4 as=9p ad=6p ps=61.8u pd=41.2u
+XM6 m m vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM7 x m vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM8 out x vdda vdda sg13_lv_pmos w=4u l=0.3u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XM9 out nbias vss vss sg13_lv_nmos w=10u l=2u ng=5 as=1.8p ad=1.8p ps=13.8u pd=13.8u
+XC1 cp out cap_cmim w=24u l=24u
 Cwx    x    vss 5f
 Cwcp   cp   vss 3f
+Cwcn   cn   vss 3f
 Cwm    m    vss 3f
 Cwtail tail vss 3f
 Cwout  out  vss 5f

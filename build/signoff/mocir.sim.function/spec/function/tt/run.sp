@@ -6,25 +6,25 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=1 method=gear reltol=1e-4
+.option seed=1 method=gear
 .temp 27
 .param vdd=1.2
 .param vddd=1.2
 .include cells.spice
-.subckt mocir_branch vdda vss vout iso vbuf hi_ref lo_ref trip_hi trip_lo nbias  wcode0 wcode1 wcode2 wcode3
+.subckt mocir_branch vdda vss vout iso vbuf hi_ref lo_ref trip_hi trip_lo nbias  nbias_other wcode0 wcode1 wcode2 wcode3
 Xcore   vdda vss vinit pg pg nbias bgr_core
 Xbuffer vdda vss vinit vbuf vbuf nbias ugbuf
 Xladder vdda vss vbuf hi_ref lo_ref wcode0 wcode1 wcode2 wcode3 nbias tap_ladder
-Xhigh   vdda vss vout hi_ref trip_hi nbias win_comp
-Xlow    vdda vss lo_ref vout trip_lo nbias win_comp
+Xhigh   vdda vss vout hi_ref trip_hi nbias nbias_other win_comp
+Xlow    vdda vss lo_ref vout trip_lo nbias nbias_other win_comp
 Xdrive  vdda vss iso en en_b tg_drive
 Xswitch vbuf vout en en_b vdda vss iso_switch
 .ends mocir_branch
 .subckt mocir_top vdda vddd vss vout clk rst_n wcode0 wcode1 wcode2 wcode3  iso_a iso_b
-Xa vdda vss vout iso_a vbuf_a hi_ref_a lo_ref_a hi_a lo_a nbias_a  wcode0 wcode1 wcode2 wcode3 mocir_branch
-Xb vdda vss vout iso_b vbuf_b hi_ref_b lo_ref_b hi_b lo_b nbias_b  wcode0 wcode1 wcode2 wcode3 mocir_branch
-Xdiff_high vdda vss vbuf_b hi_ref_a hi_d nbias_a win_comp
-Xdiff_low  vdda vss lo_ref_a vbuf_b lo_d nbias_a win_comp
+Xa vdda vss vout iso_a vbuf_a hi_ref_a lo_ref_a hi_a lo_a nbias_a  nbias_b wcode0 wcode1 wcode2 wcode3 mocir_branch
+Xb vdda vss vout iso_b vbuf_b hi_ref_b lo_ref_b hi_b lo_b nbias_b  nbias_a wcode0 wcode1 wcode2 wcode3 mocir_branch
+Xdiff_high vdda vss vbuf_b hi_ref_a hi_d nbias_a nbias_b win_comp
+Xdiff_low  vdda vss lo_ref_a vbuf_b lo_d nbias_a nbias_b win_comp
 Xhold vout vss cout
 Xseq clk rst_n hi_a lo_a hi_b lo_b hi_d lo_d iso_a iso_b vddd vss mocir_seq
 .ends mocir_top
@@ -104,7 +104,8 @@ Vrst  rst_s 0 pwl(0 0 0.2u 0 0.2005u {vddd})
 Rrst  rst_s rst_n 50
 Ipos 0 xtop.xa.vinit exp(0 {strike_pk} {t_first} 20p {t_first + 20p} 200p)
 Ineg xtop.xa.vinit 0 exp(0 {strike_pk} {t_second} 20p {t_second + 20p} 200p)
-.options method=gear reltol=1e-4
+Vmark mark 0 pwl(0 0 {t_first} 0 {t_first + 20p} 1 {t_first + 200p} 0 {t_second} 0 {t_second + 20p} 1 {t_second + 200p} 0)
+Rmark mark 0 1k
 .control
 set num_threads=1
 save v(vout) v(xtop.xa.en) v(xtop.xb.en) v(xtop.xa.vinit) v(xtop.vbuf_a) v(xtop.vbuf_b)  v(xtop.hi_a) v(xtop.lo_a) v(xtop.hi_d) v(xtop.lo_d) v(iso_a) v(iso_b) v(vdda)

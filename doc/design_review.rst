@@ -1,0 +1,139 @@
+.. ==============================================================================
+.. design_review.rst    MOCIR plan review findings and their coverage
+.. ==============================================================================
+
+MOCIR design review
+===================
+
+1. Findings of the plan review
+------------------------------
+
+The plan was read against the specification before any circuit was drawn.
+Each finding is listed below with the case that fails, its severity, the fix
+taken into the plan and the bench that covers it. The last column says
+whether that bench exists in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 25 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - The npn13G2 model draws one 10 % IS mismatch per instance whatever its
+       Nx, so Q1 as one device and Q2 as eight give a branch difference near
+       18 mV sigma.
+     - blocks branch_mismatch_sigma, false_isolations
+     - Q1 of 32 and Q2 of 256 separate Nx = 1 instances (bgr_qarray)
+     - mismatch bench with the difference split by source
+     - yes
+   * - R2
+     - Switches that pass 0.6 V are near threshold at ss_cold. A tap mux adds
+       15 to 50 ns and a minimum isolation switch is near 1 Mohm.
+     - blocks function at ss_cold
+     - tap select by current steering in tap_ladder, comparators on the far
+       ends; iso_switch of 20 um
+     - function bench at ss_cold with the detection chain printed
+     - yes
+   * - R3
+     - A common supply edge trips the two branches at different times, and
+       the first trip opens its gate.
+     - risks false_isolations
+     - shared comparator pair (diff); a gate opens only on its own trip with
+       diff
+     - supply_step over 30 samples at each corner; skewed-trip logic bench
+     - supply_step yes, logic bench not yet
+   * - R4
+     - A plain Miller buffer lets a 1 V/us VDDA edge move its output device's
+       VSG, an input error of about 32 mV.
+     - blocks false_isolations without R3
+     - indirect compensation in ugbuf
+     - one-branch supply-step make target
+     - not yet
+   * - R5
+     - The error amplifier pair is in triode at ss_cold.
+     - risks tc_box, core_settle
+     - Q1 spread over 32 units, pair VDS of 100 mV at ss_cold
+     - tc bench at ss_cold; core operating point
+     - tc yes
+   * - R6
+     - A plain NMOS sink at the amplifier output lets the mirror gate follow
+       VDDA to 28 % only, about 32 dB of PSRR.
+     - risks psrr_10k, core_loop_pm
+     - cascoded amplifier output sink
+     - psrr bench printing the mirror gate against VDDA; stability bench
+     - yes
+   * - R7
+     - A slow buffer takes 22 ns to cross the window at ss_cold, so detection
+       reaches 47 ns.
+     - risks function
+     - ugbuf of 10 MHz and 4 V/us at ss_cold
+     - function bench at ss_cold printing each edge
+     - yes
+   * - R8
+     - While A is isolated, VOUT relaxes towards B; a 3 sigma pair moves
+       VOUT 2 mV in 1 us at ff_hot.
+     - risks strike_peak on real parts
+     - budgeted; start-up leg restarts a stopped core within 1 us
+     - strike bench prints the restart time; mismatch strike make target
+     - restart yes, make target not yet
+   * - R9
+     - A stranded branch and the both-trip rule drag VOUT towards the
+       stranded branch.
+     - minor for the rows
+     - an open gate stays open while its own trip is high
+     - logic bench case; transistor run with two strikes
+     - not yet
+   * - R10
+     - A short trip during the hold is missed by the synchroniser.
+     - risks logic_bench
+     - every trip clears the hold count and synchroniser asynchronously
+     - logic bench with short trips
+     - not yet
+   * - R11
+     - At power-up the nearer branch clears first and the other is isolated.
+     - risks core_settle
+     - covered by R3; RST_N through an RC in the startup bench
+     - startup bench printing both gate states
+     - yes
+   * - R12
+     - The full-circuit runs take longer than the CI aim.
+     - CI time
+     - reset at 0.2 us from the operating point, short runs, clock gating
+     - simulation rate in the design notes
+     - yes
+
+2. Cases from the second review
+-------------------------------
+
+Two further cases were worked from the plan alone. Each was checked against
+the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 25 5
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - S1
+     - Unequal core start-up. Both gates open in turn while one core is
+       still rising, and VOUT is left floating near 0.35 V with both trips
+       high and diff low.
+     - The sequencer closes both gates whenever both trips are high and diff
+       is low.
+     - startup_skew bench, core B held off for 12 us
+     - yes
+   * - S2
+     - A strike that pulls the mirror gate down raises the copy current, so
+       the window widens and detection slows.
+     - The copy leg that feeds nbias takes its gate through an RC low-pass
+       from the mirror gate; strikes of both signs in every strike bench.
+     - strike and function benches, both signs
+     - yes
