@@ -8,7 +8,7 @@ LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq cells test unit signoff strike clean
+.PHONY: all seq cells qarray test unit signoff strike clean
 
 all: seq cells
 
@@ -22,10 +22,14 @@ $(BUILD)/rtl/mocir_seq.spice: rtl/mocir_seq.sv scripts/synth_seq.tcl scripts/jso
 	    --top mocir_seq --cells $(STDCELL)/spice/sg13g2_stdcell.spice
 
 # Generated npn array
-cells: cells/bgr_qarray.spice
+# The committed netlist must equal what its generator writes now.
+cells:
+	mkdir -p $(BUILD)/cells
+	$(PYTHON) scripts/gen_qarray.py -o $(BUILD)/cells/bgr_qarray.spice
+	diff -q $(BUILD)/cells/bgr_qarray.spice cells/bgr_qarray.spice
 
-cells/bgr_qarray.spice: scripts/gen_qarray.py
-	$(PYTHON) scripts/gen_qarray.py > $@
+qarray:
+	$(PYTHON) scripts/gen_qarray.py -o cells/bgr_qarray.spice
 
 # Tests
 # The unit tests cover the project's own scripts; signoff judges the circuit.
