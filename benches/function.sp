@@ -35,7 +35,7 @@ Rmark mark 0 1k
 set num_threads=1
 save v(vout) v(xtop.xa.en) v(xtop.xb.en) v(xtop.xa.vinit) v(xtop.vbuf_a) v(xtop.vbuf_b)
 + v(xtop.hi_a) v(xtop.lo_a) v(xtop.hi_d) v(xtop.lo_d) v(iso_a) v(iso_b) v(vdda)
-tran 5n 4.5u
+tran 1n 4.5u
 
 let half = v(vdda)[0] / 2
 let trip_a = v(xtop.hi_a) + v(xtop.lo_a)

@@ -20,7 +20,7 @@ op
 let branch = (v(xtop.vbuf_a) - v(xtop.vbuf_b)) * 1e3
 let core = (v(xtop.xa.vinit) - v(xtop.xb.vinit)) * 1e3
 let buffer = branch - core
-let vbe_q1 = (v(xtop.xa.xcore.q1) - v(xtop.xb.xcore.q1)) * 1e3
+let vbe_q1 = (v(xtop.xa.xcore.leg1) - v(xtop.xb.xcore.leg1)) * 1e3
 let vbe_q2 = (v(xtop.xa.xcore.q2) - v(xtop.xb.xcore.q2)) * 1e3
 
 echo "branch_diff_mv = $&branch"

@@ -11,6 +11,12 @@
 Vclk clk_s 0 pulse(0 {vddd} 10n 0.5n 0.5n 30.75n 62.5n)
 Rclk clk_s clk 50
 
+* Pin and wire loads, estimated
+* Without them the 50 ohm sources drive a few fF of gate, a time constant of
+* a fraction of a picosecond that stalled the transient at clock edges.
+Cpin_clk clk   0 50f
+Cpin_rst rst_n 0 50f
+
 * Window code 7 (16 mV)
 Rw0 vddd wcode0 1k
 Rw1 vddd wcode1 1k

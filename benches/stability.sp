@@ -15,7 +15,7 @@ Rdda vdda_s vdda 1
 Xcore   vdda 0 vinit_a amp_a pg_a nbias_a bgr_core
 Vcore   pg_a amp_a dc 0 ac 0
 Icore   0 pg_a dc 0 ac 0
-Xbuffer vdda 0 vinit_a vbuf_a inn_a nbias_a ugbuf
+Xbuffer vdda 0 vinit_a inn_a vbuf_a nbias_a ugbuf
 Vbuffer inn_a vbuf_a dc 0 ac 0
 Ibuffer 0 inn_a dc 0 ac 0
 Xladder vdda 0 vbuf_a hi_ref_a lo_ref_a wcode0 wcode1 wcode2 wcode3 nbias_a tap_ladder
@@ -58,13 +58,15 @@ alter ibuffer acmag=1
 ac dec 20 10 1g
 
 * Loop gain from the two injections
-* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(driver) / v(load), Ti = i / (1 - i)
+* With Tv = -v(driver) / v(load) and Ti = i / (1 - i), the loop gain
+* (Tv Ti - 1) / (Tv + Ti + 2) is written without Ti, because i is exactly 1
+* where the loaded side is a bare gate.
 let core_tv = -ac1.v(amp_a) / ac1.v(pg_a)
-let core_ti = ac2.i(vcore) / (1 - ac2.i(vcore))
-let core_t = (core_tv * core_ti - 1) / (core_tv + core_ti + 2)
+let core_i = ac2.i(vcore)
+let core_t = (core_tv * core_i + core_i - 1) / ((core_tv + 2) * (1 - core_i) + core_i)
 let buffer_tv = -ac3.v(vbuf_a) / ac3.v(inn_a)
-let buffer_ti = ac4.i(vbuffer) / (1 - ac4.i(vbuffer))
-let buffer_t = (buffer_tv * buffer_ti - 1) / (buffer_tv + buffer_ti + 2)
+let buffer_i = ac4.i(vbuffer)
+let buffer_t = (buffer_tv * buffer_i + buffer_i - 1) / ((buffer_tv + 2) * (1 - buffer_i) + buffer_i)
 
 setplot ac4
 let core_db = db(core_t)

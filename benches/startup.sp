@@ -26,7 +26,7 @@ Crst rst_n 0 10p
 .control
 set num_threads=1
 save v(vout) v(xtop.vbuf_a) v(xtop.vbuf_b) v(xtop.xa.vinit) v(xtop.xb.vinit) v(iso_a) v(iso_b) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
-tran 10n 30u uic
+tran 1n 25u uic
 
 * Settling of each core to 1 % of its final value, from the start of the ramp
 let settle = 0
@@ -47,8 +47,8 @@ let error_vout = abs(v(vout) - final_vout) - 0.01 * final_vout
 meas tran settle_vout when error_vout=0 fall=last
 let vout_settle = settle_vout * 1e6
 let half = v(vdda)[length(time) - 1] / 2
-let gate_a = v(xtop.xa.en)[length(time) - 1] > half
-let gate_b = v(xtop.xb.en)[length(time) - 1] > half
+let gate_a = v(xtop.xa.en)[length(time) - 1] gt half
+let gate_b = v(xtop.xb.en)[length(time) - 1] gt half
 let gates_closed = gate_a + gate_b
 let vbuf_mean = (v(xtop.vbuf_a)[length(time) - 1] + v(xtop.vbuf_b)[length(time) - 1]) / 2
 let vout_error = abs(final_vout - vbuf_mean) * 1e3

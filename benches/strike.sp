@@ -47,7 +47,7 @@ Rmark mark 0 1k
 .control
 set num_threads=1
 save v(vout) v(select) v(xtop.xa.vinit) v(xtop.xb.vinit) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
-tran 5n 12.5u
+tran 1n 12.5u
 
 let half = v(vdda)[0] / 2
 

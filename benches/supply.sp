@@ -18,7 +18,7 @@ Rrst rst_s rst_n 50
 .control
 set num_threads=1
 save i(vdda) i(vddd) i(vclk)
-tran 5n 3u
+tran 1n 3u
 
 * 32 whole CLK cycles after reset
 meas tran idda avg i(vdda) from=1u to=3u

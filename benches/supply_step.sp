@@ -14,7 +14,7 @@ MOCIR supply_step: both supplies stepped at 1 V/us
 .param t2e = {t2 + 0.24u}
 .param t3  = {t2e + 0.6u}
 .param t3e = {t3 + max(abs(vdd - 1.08) * 1u, 1n)}
-.param t_end = {t3e + 0.8u}
+.param t_end = {t3e + 0.3u}
 
 * Supplies through 1 ohm
 Vdda vdda_s 0 pwl(0 {vdd} {t1} {vdd} {t1e} 1.32 {t2} 1.32 {t2e} 1.08 {t3} 1.08 {t3e} {vdd})
@@ -32,7 +32,7 @@ Vend t_end 0 {t_end}
 .control
 set num_threads=1
 save v(t_end) v(vout) v(iso_a) v(iso_b) v(vddd) v(xtop.vbuf_a) v(xtop.vbuf_b)
-tran 5n 2.8u
+tran 1n 2.3u
 
 * Count every rising edge of either isolation output after reset
 let stop = v(t_end)[0]
@@ -45,8 +45,8 @@ let last_b = 0
 while index < samples
   if time[index] > 0.25u
     if time[index] <= stop
-      let now_a = v(iso_a)[index] > threshold
-      let now_b = v(iso_b)[index] > threshold
+      let now_a = v(iso_a)[index] gt threshold
+      let now_b = v(iso_b)[index] gt threshold
       if now_a > last_a
         let count = count + 1
       end

@@ -44,12 +44,65 @@ trip is needed. Each comparator tail is now one 2 uA unit from each branch's
 nbias, so a stopped core halves the comparator's current instead of removing
 it.
 
-1.4 Transient failure at the first strike with a loose tolerance
-................................................................
+1.4 Transient stops near gate and clock edges
+..............................................
 
-At reltol=1e-3 the function run at tt stopped 11 ns after the first strike
-with "timestep too small" in one npn13G2 unit of Q1. Turning the npn
-self-heating off did not change it. reltol=1e-4 and 3e-4 both ran through
-the strike, with the detection chain within 0.2 ns of each other (trip at
-12.1 and 11.9 ns, gate open at 12.9 and 12.7 ns). The configuration uses
-method=gear with reltol=3e-4.
+The full-circuit transient stopped with "timestep too small", naming the
+first Q1 unit of the struck branch's npn array, at a gate or clock edge a
+few nanoseconds to microseconds after the first strike. Function runs at tt
+(tran 5n, 4.5 us) were made from the same netlist with these options:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Result
+   * - gear, reltol=1e-3, self-heating on
+     - stopped at 0.511 us
+   * - gear, reltol=1e-3, self-heating off
+     - stopped at 0.511 us
+   * - gear, reltol=3e-4, self-heating off
+     - stopped at 2.135 us, a clock edge
+   * - as above with KLU
+     - stopped at 2.135 us
+   * - as above with rshunt=1e12
+     - stopped at 0.522 us, at node clk
+   * - gear, reltol=1e-4, KLU
+     - stopped at 3.32 us, a clock edge
+   * - gear, reltol=1e-4, abstol=1e-11, KLU, itl4=60
+     - stopped at 0.527 us, just after the gate opened
+   * - as above, itl4=200, chgtol=1e-16
+     - reclosed after the first strike, stopped before the second
+
+The clock and reset pins were driven from 50 ohm into a few fF of gate, a
+time constant under a picosecond; they now carry an estimated 50 fF of pin
+and wire load (benches/rig.spice). The npn13G2 self-heating was turned off
+in the array, because a unit dissipates under 50 nW (a rise under 1 mK) and
+the operating point reported NaN temperatures with it on.
+
+1.5 Comparison read as a redirect
+..................................
+
+The first startup run printed gate states of 0.79 instead of 0 or 1, and the
+supply_step count read no edges. In an ngspice control block ``>`` after a
+``let`` redirects the output to a file named by the right-hand side, so the
+comparison was never made. The decks now use ``gt``, which a check run
+confirmed (1 gt 0.5 gives 1, 1 gt 1.5 gives 0).
+
+1.6 Direct solver
+.................
+
+At reltol=3e-4 the Sparse solver spent 44 s of a 69 s idle run of 0.5 us
+factoring a matrix of 9194 equations. KLU cut the factor time to 1.1 s and
+the run to 18 s. KLU without rshunt failed the operating point of the psrr
+deck and of 6 of 30 mismatch samples; itl1=500 is set for that.
+
+1.7 Branch mismatch over the limit
+..................................
+
+The first mismatch run at tt (signoff sim mismatch, 24 of 30 samples
+converged) gave a sigma of 6.7 mV for vbuf_a - vbuf_b, against 6 mV. The core
+outputs alone differ by 6.6 mV sigma and the Q1 VBE difference by 1.1 mV
+sigma, so the npn array (about 3.6 mV through a gain of 5) is not the main
+share. The error amplifier pair (32u/15u) and the PMOS mirrors (16u/8u) are
+the next suspects; neither was enlarged in this first cut.

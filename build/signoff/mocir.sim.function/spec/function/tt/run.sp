@@ -6,7 +6,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=1 method=gear reltol=3e-4
+.option seed=1 method=gear reltol=1e-4 klu
 .temp 27
 .param vdd=1.2
 .param vddd=1.2
@@ -84,6 +84,8 @@ X51 gated_clk clk clock_enable vddd vss sg13g2_lgcp_1
 .ends mocir_seq
 Vclk clk_s 0 pulse(0 {vddd} 10n 0.5n 0.5n 30.75n 62.5n)
 Rclk clk_s clk 50
+Cclk clk   0 50f
+Crst rst_n 0 50f
 Rw0 vddd wcode0 1k
 Rw1 vddd wcode1 1k
 Rw2 vddd wcode2 1k
