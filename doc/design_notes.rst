@@ -73,12 +73,33 @@ few nanoseconds to microseconds after the first strike. Function runs at tt
      - stopped at 0.527 us, just after the gate opened
    * - as above, itl4=200, chgtol=1e-16
      - reclosed after the first strike, stopped before the second
+   * - gear, reltol=1e-4, abstol=1e-11, KLU, itl4=60, itl1=500, tran 1n
+     - ran the whole 4.5 us: detection 27.5 and 35.0 ns, reclose 554 and
+       511 ns, peak VOUT deviation 1.42 mV
+   * - as above, on the strike deck with mismatch sample 3
+     - stopped at 0.525 us, at node clk
+   * - as above with trtol=20
+     - ran through both strikes of the function deck and past the first
+       three strikes of the strike deck (stopped by hand to free the cores)
+
+With trtol=20 the function run at tt gave detection 26.4 and 33.1 ns, reclose
+501.5 and 519.3 ns and a peak deviation of 1.49 mV, against 27.5, 35.0, 554,
+511 and 1.42 with the default trtol. The reclose times differ by most of a
+clock period because the re-entry crossing moved past a clock edge; both lie
+in the 500 to 562.5 ns window. The configuration keeps gear, reltol=1e-4,
+abstol=1e-11, trtol=20, KLU, itl4=60 and itl1=500, with every transient capped
+at a 1 ns step. The failures did not follow one node or one setting, so a run
+at another corner or sample can still stop; such a run fails its row and is
+listed in signoff/pending with what it printed.
 
 The clock and reset pins were driven from 50 ohm into a few fF of gate, a
 time constant under a picosecond; they now carry an estimated 50 fF of pin
-and wire load (benches/rig.spice). The npn13G2 self-heating was turned off
-in the array, because a unit dissipates under 50 nW (a rise under 1 mK) and
-the operating point reported NaN temperatures with it on.
+and wire load (benches/rig.spice). Turning the npn13G2 self-heating off
+(selft=0) was tried and reverted: it leaves each unit's thermal node on 1 Gohm
+alone, 576 nearly floating nodes, and with KLU the operating point then failed
+for 3 of 30 mismatch samples, for tc at ss_cold and for both strike corners.
+With self-heating on, the same operating points converged (the kit prints one
+NaN temperature warning during the gmin steps).
 
 1.5 Comparison read as a redirect
 ..................................
