@@ -122,8 +122,87 @@ deck and of 6 of 30 mismatch samples; itl1=500 is set for that.
 ..................................
 
 The first mismatch run at tt (signoff sim mismatch, 24 of 30 samples
-converged) gave a sigma of 6.7 mV for vbuf_a - vbuf_b, against 6 mV. The core
+converged) gave a sigma of 6.7 mV, and the full run of 2026-12-24 gave 7.2 mV
+over the 23 samples whose operating point converged. The first run gave for vbuf_a - vbuf_b, against 6 mV. The core
 outputs alone differ by 6.6 mV sigma and the Q1 VBE difference by 1.1 mV
 sigma, so the npn array (about 3.6 mV through a gain of 5) is not the main
 share. The error amplifier pair (32u/15u) and the PMOS mirrors (16u/8u) are
-the next suspects; neither was enlarged in this first cut.
+the next suspects; neither was enlarged in this first cut, so no attempt at
+this limit is recorded yet.
+
+1.8 Skewed start-up leaves the gates open
+.........................................
+
+The own rows for the second review's first case hold core B off for 8 us
+through a current into its mirror gate. In the full run of 2026-12-24 the gates
+ended open (none closed at tt, one at ff_hot) with VOUT 750 mV and 274 mV from
+the branch mean, although the sequencer closes both gates whenever both trips
+are high and diff is low. The cause was not found in this issue. A VOUT that
+far out leaves the window comparators outside their input range, so the trips
+that the rule relies on are not trustworthy there; the rows stay pending.
+
+2. Simulation rate
+------------------
+
+The full run of 2026-12-24 (signoff run, 8 runs at a time on 8 cores) took
+61 minutes of wall time and 363 minutes of CPU. The table below gives each
+bench's share. A run's wall time is its CPU time, one ngspice thread each, and
+includes its operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Stopped early
+     - Mean run
+     - Sum
+     - s per simulated us
+   * - supply_step
+     - 90
+     - 28
+     - 125 s
+     - 187 min
+     - 61
+   * - startup
+     - 6
+     - 3
+     - 910 s
+     - 91 min
+     - 51
+   * - strike
+     - 12
+     - 12
+     - 351 s
+     - 70 min
+     - 71
+   * - mismatch
+     - 30
+     - 7
+     - 27 s
+     - 14 min
+     - op only
+   * - function
+     - 3
+     - 2
+     - 198 s
+     - 10 min
+     - 73
+   * - tc, psrr, stability, supply
+     - 10
+     - 2
+     - 52 s
+     - 9 min
+     -
+
+The full circuit runs at 51 to 73 s of CPU per simulated us, four to six times
+the 12 s per us that the plan needs. Three things dominate. The sequencer's
+kit cells hold about 700 of the 1000 MOS, and each Newton iteration costs
+about 8 ms with KLU (11 ms with the Sparse solver and 4.5 ms without the
+sequencer, measured on 0.6 us idle runs). The 1 ns step cap and reltol=1e-4,
+which the transients need to get through the gate edges (section 1.4), give
+about 1000 time points per simulated us. The Sparse solver spent two thirds of
+its time factoring, which KLU removed. Had every run finished, the benches as
+they stand would need about 570 CPU minutes, about 71 minutes on 8 cores and
+about 285 minutes on 2, which is over CI's 120 minutes. The run above fits only
+because most long runs stopped early.

@@ -128,12 +128,14 @@ the circuit as built.
        high and diff low.
      - The sequencer closes both gates whenever both trips are high and diff
        is low.
-     - startup_skew bench, core B held off for 12 us
-     - yes
+     - startup bench with core B held off for 8 us (own rows
+       startup_skew_gates, startup_skew_vout)
+     - yes, failing: gates left open at tt and ff_hot
    * - S2
      - A strike that pulls the mirror gate down raises the copy current, so
        the window widens and detection slows.
      - The copy leg that feeds nbias takes its gate through an RC low-pass
        from the mirror gate; strikes of both signs in every strike bench.
      - strike and function benches, both signs
-     - yes
+     - yes; the function run at tt detects in 26.4 ns (raised) and 33.1 ns
+       (lowered), and the strike runs stop before every node is struck
