@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/mocir.sim.strike/spec/strike/tt_strike_branch_strike_fc_200_strike_fc_200 && stdbuf -oL ngspice -b /work/main/build/signoff/mocir.sim.strike/spec/strike/tt_strike_branch_strike_fc_200_strike_fc_200/run.sp

@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/mocir.sim.supply_step/spec/supply_step/tt_sample_1 && stdbuf -oL ngspice -b /work/main/build/signoff/mocir.sim.supply_step/spec/supply_step/tt_sample_1/run.sp
