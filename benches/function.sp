@@ -33,9 +33,14 @@ Rmark mark 0 1k
 
 .control
 set num_threads=1
+* Step
+* The main job's runs are short, so they take ngspice's default truncation
+* tolerance and a 0.5 ns step cap; with these the tt run went through both
+* strikes, where the longer decks' settings stopped (design notes, 1.9).
+option trtol=7
 save v(vout) v(xtop.xa.en) v(xtop.xb.en) v(xtop.xa.vinit) v(xtop.vbuf_a) v(xtop.vbuf_b)
 + v(xtop.hi_a) v(xtop.lo_a) v(xtop.hi_d) v(xtop.lo_d) v(iso_a) v(iso_b) v(vdda)
-tran 1n 4.5u
+tran 0.5n 4.5u
 
 let half = v(vdda)[0] / 2
 let trip_a = v(xtop.hi_a) + v(xtop.lo_a)

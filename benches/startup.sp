@@ -11,14 +11,6 @@ Rdda vdda_s vdda 1
 Vddd vddd_s 0 pwl(0 0 10u {vddd})
 Rddd vddd_s vddd 1
 
-* Core B held off
-* hold_b_us > 0 pulls B's mirror gate to VDDA until then, so the cores start
-* apart, as a slow core or a brown-out without reset would.
-.param hold_b_us = 0
-.param hold_b    = {hold_b_us > 0 ? 20u : 0}
-.param hold_end  = {max(hold_b_us, 1) * 1u}
-Ihold vdda xtop.xb.pg pwl(0 {hold_b} {hold_end} {hold_b} {hold_end + 1u} 0)
-
 * Reset from VDDD through an RC of 2 us
 Rrst vddd rst_n 200k
 Crst rst_n 0 10p

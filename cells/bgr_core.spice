@@ -103,6 +103,14 @@ XMU8 sense   vinit vss   vss  sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4
 XMU3 pg   startup vss vss sg13_lv_nmos w=0.3u l=3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; a few uA, limits overshoot
 XMU4 leg2 startup vss vss sg13_lv_nmos w=0.3u l=3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; a few uA
 
+* Second-stage release
+* A stopped core takes nbias, and with it the amplifier's tail and sink, away.
+* a1 then floats near 0.66 V, so XMS stays on and holds pg at about 1.02 V
+* against XMU3: a second stable state with the core off, seen when core B was
+* held off through reset. While run is low this pull-up takes a1 to vdda and
+* turns XMS off; once the core conducts, run is high and it is off.
+XMU9 a1   run     vdda vdda sg13_lv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; weak, only has to beat leakage on a1
+
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------

@@ -130,16 +130,117 @@ share. The error amplifier pair (32u/15u) and the PMOS mirrors (16u/8u) are
 the next suspects; neither was enlarged in this first cut, so no attempt at
 this limit is recorded yet.
 
-1.8 Skewed start-up leaves the gates open
-.........................................
+1.8 A core held off does not restart
+....................................
 
-The own rows for the second review's first case hold core B off for 8 us
-through a current into its mirror gate. In the full run of 2026-12-24 the gates
-ended open (none closed at tt, one at ff_hot) with VOUT 750 mV and 274 mV from
-the branch mean, although the sequencer closes both gates whenever both trips
-are high and diff is low. The cause was not found in this issue. A VOUT that
-far out leaves the window comparators outside their input range, so the trips
-that the rule relies on are not trustworthy there; the rows stay pending.
+The own rows for the second review's first case first held core B off for
+8 us through a current into its mirror gate during the 25 us start-up ramp.
+In the full run of 2026-12-24 the gates ended open (none closed at tt, one at
+ff_hot) with VOUT 750 mV and 274 mV from the branch mean. The case now has its
+own deck (benches/skew.sp), which starts from the operating point and so
+costs a third of the ramp. A direct tt run of its first form (core B held off
+by 20 uA into pg through the operating point and reset, released between 1
+and 2 us, run sk2 in the working folder) showed the cause: core B never
+restarted. For 8 us after the release its pg sat at 1.024 V, its first-stage
+output a1 at 0.665 V and its start-up request high. With the core off, nbias
+and with it the amplifier's tail and cascoded sink are off too, so a1 floats
+and holds the second-stage PMOS (XMS) on, and XMS outdrives the start-up
+pull-down XMU3: a second stable state with the core off. A strike that pulls
+pg up, or a brown-out, can leave a core there. XMU9, a weak PMOS from vdda to
+a1 gated by the start-up sense node run, now takes a1 to vdda while run is
+low, which turns XMS off; once the core conducts, run is high and XMU9 is off.
+
+The same run showed that a stopped core is invisible to the windows: its
+unbiased buffer output follows VOUT through the closed gate, so its own
+windows and the shared pair see no difference. The skew deck therefore also
+judges the two core outputs (own row startup_skew_cores). The deck's operating
+point with core B held off did not converge (the sequencer and an unbiased
+branch together), so its final form starts with both cores up, stops core B
+from 0.1 us while reset holds both gates closed, releases reset at 3 us and
+core B at 4 to 5 us.
+
+1.9 Transient stops: what they follow
+.....................................
+
+The stops of section 1.4 were looked at again on the function deck at tt, as
+written by ``signoff sim signoff/mocir.toml function --corner tt`` and run
+directly with ngspice in a working folder outside the tree. On the circuit of
+this issue's start, with reltol 1e-3, trtol 20, KLU and a 5 ns step cap, the
+run stopped at 0.521404 us, inside the window comparators' regenerative edge
+after the first strike. Each change below was made alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Stop
+   * - none
+     - 0.521404 us
+   * - Sparse solver in place of KLU
+     - 0.521404 us
+   * - abstol 1e-10; abstol 1e-9
+     - 0.521404 us; 0.521404 us
+   * - rshunt 1e12; rshunt 1e9
+     - 0.521404 us; 0.521405 us
+   * - noopiter
+     - 0.521404 us
+   * - both npn arrays replaced by two ideal diodes (diagnostic netlist)
+     - 0.521404 us
+   * - npn13G2 self-heating off (selft=0); the same with abstol 1e-9
+     - 2.5214 us, naming node clk; 0.521404 us
+   * - gmin 1e-10; trtol 7; trtol 3
+     - 1.375 us; 1.335 us; 0.523 us
+   * - 1 ns step cap
+     - 3.573 us, after both detections
+
+The device that ngspice names at a stop is the first one in the netlist that
+runs its own convergence test (the first Q1 unit, or the diode that replaced
+the array), so the name says nothing about the cause. At the 0.521404 us stop
+the sequencer's inputs had not yet moved. On the circuit with XMU9 (section
+1.8) at reltol 1e-3 and a 5 ns cap the operating point failed; with the
+sequencer replaced by two resistors (diagnostic netlist, no gate switching)
+the same run went through the whole 4.5 us, its operating point by gmin
+stepping, in 26 s of CPU. A window comparator alone driven through its
+threshold, and the sequencer alone driven with the strike's trip pattern,
+each ran through at a 5 ns cap. So the stops need the sequencer's kit cells
+in the circuit together with a fast event (the comparators' edge after a
+strike, or a clock edge while the hold counters run). Their cause inside the
+sequencer netlist was not found.
+
+What lowers the rate of stops is a smaller step. On the circuit with XMU9 the
+function deck at tt stopped as follows (reltol 1e-4 in each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Result
+   * - trtol 20, 1 ns cap (the full run's settings)
+     - stop at 0.525 us
+   * - the same with gmin 1e-10; with cshunt 1e-16; with itl4=200
+     - stops at 0.525, 0.525 and 0.524 us
+   * - trtol 7, 1 ns cap
+     - stop at 2.531 us
+   * - trtol 20, 0.5 ns cap
+     - stop at 1.240 us
+   * - trtol 20, 0.2 ns cap
+     - whole 4.5 us, 544 s of CPU
+   * - trtol 7, 0.5 ns cap
+     - whole 4.5 us, 409 s of CPU
+
+The function deck now uses trtol 7 and a 0.5 ns cap, and
+``signoff sim signoff/mocir.toml function --corner tt`` met function_tt at
+35.1 ns with them. The longer decks keep trtol 20 and a 1 ns cap, which their
+run time allows, and a run that stops fails its row.
+
+The operating point is a second weak spot. Its first Newton iteration meets a
+singular matrix at the PSP noise node (NOI) of a device that carries no
+current at the all-zero start (the core's mirror load, in a run of the core
+alone) and the npn model prints its NaN temperature warning; gmin stepping
+then converges. In the full circuit at reltol 1e-3 gmin stepping, source
+stepping and the transient operating point all failed for 6 of 30 supply_step
+samples at tt; at reltol 1e-4 four of those six converged, and with rshunt
+1e10 one did. The configuration therefore keeps reltol 1e-4.
 
 2. Simulation rate
 ------------------
