@@ -23,38 +23,40 @@ Vselect select 0 {strike_branch}
 Vrst rst_s 0 pwl(0 0 0.2u 0 0.2005u {vddd})
 Rrst rst_s rst_n 50
 
-* Strikes, 2 us apart
+* Strikes, 1.6 us apart
 * Core output, first-stage output and mirror gate, each raised then lowered.
-Ia1 0 xtop.xa.vinit exp(0 {pk_a} 0.5u  20p 0.50002u 200p)
-Ia2 xtop.xa.vinit 0 exp(0 {pk_a} 2.5u  20p 2.50002u 200p)
-Ia3 0 xtop.xa.xcore.a1 exp(0 {pk_a} 4.5u  20p 4.50002u 200p)
-Ia4 xtop.xa.xcore.a1 0 exp(0 {pk_a} 6.5u  20p 6.50002u 200p)
-Ia5 0 xtop.xa.pg exp(0 {pk_a} 8.5u  20p 8.50002u 200p)
-Ia6 xtop.xa.pg 0 exp(0 {pk_a} 10.5u 20p 10.50002u 200p)
-Ib1 0 xtop.xb.vinit exp(0 {pk_b} 0.5u  20p 0.50002u 200p)
-Ib2 xtop.xb.vinit 0 exp(0 {pk_b} 2.5u  20p 2.50002u 200p)
-Ib3 0 xtop.xb.xcore.a1 exp(0 {pk_b} 4.5u  20p 4.50002u 200p)
-Ib4 xtop.xb.xcore.a1 0 exp(0 {pk_b} 6.5u  20p 6.50002u 200p)
-Ib5 0 xtop.xb.pg exp(0 {pk_b} 8.5u  20p 8.50002u 200p)
-Ib6 xtop.xb.pg 0 exp(0 {pk_b} 10.5u 20p 10.50002u 200p)
+* A strike's gate opens within 50 ns and recloses about 1.3 us after it at tt
+* (function run), so each strike meets a settled circuit.
+Ia1 0 xtop.xa.vinit exp(0 {pk_a} 0.5u 20p 0.50002u 200p)
+Ia2 xtop.xa.vinit 0 exp(0 {pk_a} 2.1u 20p 2.10002u 200p)
+Ia3 0 xtop.xa.xcore.a1 exp(0 {pk_a} 3.7u 20p 3.70002u 200p)
+Ia4 xtop.xa.xcore.a1 0 exp(0 {pk_a} 5.3u 20p 5.30002u 200p)
+Ia5 0 xtop.xa.pg exp(0 {pk_a} 6.9u 20p 6.90002u 200p)
+Ia6 xtop.xa.pg 0 exp(0 {pk_a} 8.5u 20p 8.50002u 200p)
+Ib1 0 xtop.xb.vinit exp(0 {pk_b} 0.5u 20p 0.50002u 200p)
+Ib2 xtop.xb.vinit 0 exp(0 {pk_b} 2.1u 20p 2.10002u 200p)
+Ib3 0 xtop.xb.xcore.a1 exp(0 {pk_b} 3.7u 20p 3.70002u 200p)
+Ib4 xtop.xb.xcore.a1 0 exp(0 {pk_b} 5.3u 20p 5.30002u 200p)
+Ib5 0 xtop.xb.pg exp(0 {pk_b} 6.9u 20p 6.90002u 200p)
+Ib6 xtop.xb.pg 0 exp(0 {pk_b} 8.5u 20p 8.50002u 200p)
 
 * Time marks
 * ngspice sets no breakpoint for an exp source and steps over a 200 ps pulse
 * at a 5 ns step, so this unconnected PWL forces a time point at each strike.
-Vmark mark 0 pwl(0 0 0.5u 0 0.50002u 1 0.5002u 0 2.5u 0 2.50002u 1 2.5002u 0 4.5u 0 4.50002u 1 4.5002u 0 6.5u 0 6.50002u 1 6.5002u 0 8.5u 0 8.50002u 1 8.5002u 0 10.5u 0 10.50002u 1 10.5002u 0)
+Vmark mark 0 pwl(0 0 0.5u 0 0.50002u 1 0.5002u 0 2.1u 0 2.10002u 1 2.1002u 0 3.7u 0 3.70002u 1 3.7002u 0 5.3u 0 5.30002u 1 5.3002u 0 6.9u 0 6.90002u 1 6.9002u 0 8.5u 0 8.50002u 1 8.5002u 0)
 Rmark mark 0 1k
 
 .control
 set num_threads=1
 save v(vout) v(select) v(xtop.xa.vinit) v(xtop.xb.vinit) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
-tran 1n 12.5u
+tran 1n 10.1u
 
 let half = v(vdda)[0] / 2
 
 * Merged output against its level before the first strike
 meas tran vout_level find v(vout) at=0.45u
-meas tran vout_max   max  v(vout) from=0.45u to=12.5u
-meas tran vout_min   min  v(vout) from=0.45u to=12.5u
+meas tran vout_max   max  v(vout) from=0.45u to=10.1u
+meas tran vout_min   min  v(vout) from=0.45u to=10.1u
 let dev_up = (vout_max - vout_level) * 1e3
 let dev_down = (vout_level - vout_min) * 1e3
 let dev = dev_up
@@ -70,15 +72,15 @@ meas tran core_level find core at=0.45u
 let tolerance = 0.01 * core_level
 let error = abs(core - core_level)
 let restart = 0
-meas tran error5 max error from=8.5u to=10.45u
+meas tran error5 max error from=6.9u to=8.45u
 if error5 > tolerance
-  meas tran t_back5 when error=$&tolerance fall=last from=8.5u to=10.45u
-  let restart = (t_back5 - 8.5u) * 1e6
+  meas tran t_back5 when error=$&tolerance fall=last from=6.9u to=8.45u
+  let restart = (t_back5 - 6.9u) * 1e6
 end
-meas tran error6 max error from=10.5u to=12.45u
+meas tran error6 max error from=8.5u to=10.05u
 if error6 > tolerance
-  meas tran t_back6 when error=$&tolerance fall=last from=10.5u to=12.45u
-  let restart6 = (t_back6 - 10.5u) * 1e6
+  meas tran t_back6 when error=$&tolerance fall=last from=8.5u to=10.05u
+  let restart6 = (t_back6 - 8.5u) * 1e6
   if restart6 > restart
     let restart = restart6
   end

@@ -157,7 +157,13 @@ judges the two core outputs (own row startup_skew_cores). The deck's operating
 point with core B held off did not converge (the sequencer and an unbiased
 branch together), so its final form starts with both cores up, stops core B
 from 0.1 us while reset holds both gates closed, releases reset at 3 us and
-core B at 4 to 5 us.
+core B at 4 to 5 us. A direct tt run of it with the function deck's step
+settings (run sk4) showed core B's output falling to 5 mV and, once
+released, rising to 0.24 V by 5.3 us, where ngspice stopped. While core B was
+down, its buffer pulled vbuf_b to 0.588 V and VOUT to 0.594 V, 5 mV under
+core A, and no gate opened after reset: the shared pair saw 5 mV against its
+16 mV window. A dead core thus costs up to about 5 mV at VOUT without being
+isolated; this is left for the buffer's bias (section 3).
 
 1.9 Transient stops: what they follow
 .....................................
@@ -242,8 +248,29 @@ stepping and the transient operating point all failed for 6 of 30 supply_step
 samples at tt; at reltol 1e-4 four of those six converged, and with rshunt
 1e10 one did. The configuration therefore keeps reltol 1e-4.
 
+1.10 Tie cells and the operating point
+......................................
+
+With the sequencer replaced by two resistors, the operating point of a
+supply_step sample at tt whose operating point had failed (sample 6)
+converged in 4.5 s by gmin stepping; with the sequencer, gmin stepping,
+source stepping and the transient operating point all failed. Each of the
+kit's tie cells holds a diode-connected MOS whose node carries no current
+(net1 of sg13g2_tiehi, net2 of sg13g2_tielo), a node that ngspice sees as
+nearly singular. With the two tie cells replaced by the rails, sample 6
+converged, and over the 30 samples at tt 4 operating points failed against
+6 with the tie cells. Nodesets of the sequencer's reset state on top of that
+left 4 and 5 of 30 failing. But the function run at tt, which the tie cells'
+netlist carries through both strikes, then stopped at 2.532 us, and
+function_tt must be met; the tie cells were kept. With stops that move with
+any change of the netlist (section 1.9), the operating point failures stay
+listed as such.
+
 2. Simulation rate
 ------------------
+
+2.1 First full run
+..................
 
 The full run of 2026-12-24 (signoff run, 8 runs at a time on 8 cores) took
 61 minutes of wall time and 363 minutes of CPU. The table below gives each
@@ -307,3 +334,83 @@ its time factoring, which KLU removed. Had every run finished, the benches as
 they stand would need about 570 CPU minutes, about 71 minutes on 8 cores and
 about 285 minutes on 2, which is over CI's 120 minutes. The run above fits only
 because most long runs stopped early.
+
+2.2 What the time goes into
+...........................
+
+One supply_step run (tt, sample 1, 2.3 us, the circuit of this issue's
+start) was repeated alone with ngspice's ``rusage`` counters, each line
+changing one thing against the first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - CPU
+   * - reltol 1e-4, 5 ns cap, 16 MHz clock
+     - 2133
+     - 518
+     - 9403
+     - 90 s
+   * - the same with the clock held low
+     - 512
+     - 8
+     - 1247
+     - 22 s
+   * - reltol 1e-3
+     - 1409
+     - 28
+     - 4288
+     - 46 s
+   * - reltol 1e-3 and a 1 ns cap
+     - 3043
+     - 35
+     - 7452
+     - 77 s
+   * - method trap
+     - 1793
+     - 271
+     - 6771
+     - 56 s
+   * - bypass=1; minbreak=2n; itl4=10
+     - 2133
+     - 518
+     - 9403
+     - 75 to 93 s, as the machine's load varied
+
+Each run spent about 13 s on its operating point. The clock edges dominate:
+in idle only the clock gate cell sees them, yet ngspice cuts its step at each
+of the four corners of every clock period, and three quarters of the time
+points lay within a few nanoseconds of an edge. All runs printed the same
+false-isolation count (0) and a branch spread within 7 uV of 7.2857 mV. A clock
+without corners (a tanh of a 16 MHz sine with 0.5 ns edges) stopped at 42 ns.
+The second cost is the npn array: with the 288 npn13G2 units replaced by two
+ideal diodes (diagnostic netlist) the function deck reached its 0.52 us stop
+in 16 s of CPU, against 27 to 33 s with the array, so the VBIC units take
+about half of every Newton iteration.
+
+3. Seen and left alone
+----------------------
+
+These were seen while building the first cut and are not fixed in it:
+
+- A stopped core's buffer loses its bias with the core and pulls VOUT by up
+  to about 5 mV without tripping a window (section 1.8). A buffer biased from
+  both branches, as the comparators are (section 1.3), would keep it driving.
+- The transient stops and operating-point failures of sections 1.4, 1.9 and
+  1.10, whose cause inside the sequencer's netlist was not found.
+- The kit's tie cells, whose floating diode nodes weaken the operating point
+  (section 1.10).
+- The unselected nodes of the tap ladder's steering tree float between off
+  switches, and the PSP noise nodes of those switches show as singular in
+  the operating point.
+- In block runs of an earlier session ugbuf reached about 9.3 MHz of GBW
+  against the 10 MHz aim and about 3.7 dB of gain margin; its settling was
+  not worked on.
+- The 6 pF filter on each core output gives a microsecond tail after a
+  strike on that node (in the function run at tt, re-entry 0.7 us after the
+  raising strike).
+

@@ -125,17 +125,24 @@ the circuit as built.
    * - S1
      - Unequal core start-up. Both gates open in turn while one core is
        still rising, and VOUT is left floating near 0.35 V with both trips
-       high and diff low.
+       high and diff low. In this circuit a stopped core also left its
+       second stage on and did not restart (design notes, 1.8), and its
+       unbiased buffer follows VOUT, so the windows do not see it.
      - The sequencer closes both gates whenever both trips are high and diff
-       is low.
-     - startup bench with core B held off for 8 us (own rows
-       startup_skew_gates, startup_skew_vout)
-     - yes, failing: gates left open at tt and ff_hot
+       is low. XMU9 releases a stopped core's second stage, so the core
+       restarts.
+     - skew bench: core B stopped through reset and restarted after it
+       (own rows startup_skew_gates, startup_skew_vout, startup_skew_cores)
+     - yes; in a direct tt run core B, released between 4 and 5 us, rose
+       from 5 mV to 0.24 V by 5.3 us, where ngspice stopped; the signoff
+       run at tt stops at 5.12 us
    * - S2
      - A strike that pulls the mirror gate down raises the copy current, so
        the window widens and detection slows.
      - The copy leg that feeds nbias takes its gate through an RC low-pass
-       from the mirror gate; strikes of both signs in every strike bench.
+       (200 ns) from the mirror gate, so a strike does not reach the window;
+       strikes of both signs at every strike node in the strike and function
+       benches.
      - strike and function benches, both signs
-     - yes; the function run at tt detects in 26.4 ns (raised) and 33.1 ns
-       (lowered), and the strike runs stop before every node is struck
+     - yes; the function run at tt detects in 27.7 ns (raised) and 35.1 ns
+       (lowered); the strike runs stop before every node is struck
