@@ -80,8 +80,8 @@ CI installs pytest from PyPI for the unit tests.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per leaf block, the branch and top levels, and the generated npn array |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice testbenches, one per signoff bench |
+| benches/ | ngspice testbenches, one per signoff bench, and the rig they share |
 | scripts/ | synthesis script, netlist writer and npn array generator |
 | signoff/ | signoff configuration, locked limits and the pending list |
-| doc/ | datasheet, design review table and design notes |
+| doc/ | design review table and design notes (the datasheet is not written yet) |
 | tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
