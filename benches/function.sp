@@ -42,6 +42,13 @@ save v(vout) v(xtop.xa.en) v(xtop.xb.en) v(xtop.xa.vinit) v(xtop.vbuf_a) v(xtop.
 + v(xtop.hi_a) v(xtop.lo_a) v(xtop.hi_d) v(xtop.lo_d) v(iso_a) v(iso_b) v(vdda)
 tran 0.5n 4.5u
 
+* Run length
+* A run that ngspice ended early prints where it stopped and no figure.
+let reached = 0
+let reached = time[length(time) - 1]
+let reached_us = reached * 1e6
+let complete = reached gt 4.499u
+
 let half = v(vdda)[0] / 2
 let trip_a = v(xtop.hi_a) + v(xtop.lo_a)
 let diff = v(xtop.hi_d) + v(xtop.lo_d)
@@ -71,8 +78,14 @@ meas tran vout_min min v(vout) from=0.45u to=4.5u
 meas tran en_b_min min v(xtop.xb.en) from=0.45u to=4.5u
 meas tran en_a_end find v(xtop.xa.en) at=4.45u
 
+* Detection, worst of the two strikes
+* A strike whose gate never opened leaves its time at -1, and the worst is
+* then not printed, so the run gives no value.
+let detect1 = -1
+let detect2 = -1
 let detect1 = (t_open1 - 0.5u) * 1e9
 let detect2 = (t_open2 - 2.5u) * 1e9
+let found = (detect1 ge 0) * (detect2 ge 0)
 let detect = detect1
 if detect2 > detect1
   let detect = detect2
@@ -88,21 +101,31 @@ end
 let chain_diff = (t_diff1 - 0.5u) * 1e9
 let chain_trip = (t_trip1 - 0.5u) * 1e9
 
-echo "detect_ns = $&detect"
-echo "detect_pos_ns = $&detect1"
-echo "detect_neg_ns = $&detect2"
-echo "chain_diff_ns = $&chain_diff"
-echo "chain_trip_ns = $&chain_trip"
-echo "reclose_pos_ns = $&reclose1"
-echo "reclose_neg_ns = $&reclose2"
-echo "peak_dev_mv = $&dev"
-echo "vout_v = $&vout_level"
-echo "vbuf_a_v = $&vbuf_a_level"
-echo "vbuf_b_v = $&vbuf_b_level"
-echo "gate_a_closed_before = $&en_a_before"
-echo "gate_b_closed_before = $&en_b_before"
-echo "gate_b_min_en = $&en_b_min"
-echo "gate_a_en_end = $&en_a_end"
+if complete
+  if found
+    echo "detect_ns = $&detect"
+  end
+  if detect1 ge 0
+    echo "detect_pos_ns = $&detect1"
+  end
+  if detect2 ge 0
+    echo "detect_neg_ns = $&detect2"
+  end
+  echo "chain_diff_ns = $&chain_diff"
+  echo "chain_trip_ns = $&chain_trip"
+  echo "reclose_pos_ns = $&reclose1"
+  echo "reclose_neg_ns = $&reclose2"
+  echo "peak_dev_mv = $&dev"
+  echo "vout_v = $&vout_level"
+  echo "vbuf_a_v = $&vbuf_a_level"
+  echo "vbuf_b_v = $&vbuf_b_level"
+  echo "gate_a_closed_before = $&en_a_before"
+  echo "gate_b_closed_before = $&en_b_before"
+  echo "gate_b_min_en = $&en_b_min"
+  echo "gate_a_en_end = $&en_a_end"
+else
+  echo "stopped_at_us = $&reached_us"
+end
 .endc
 
 .end

@@ -28,6 +28,13 @@ save v(vout) v(xtop.vbuf_a) v(xtop.vbuf_b) v(xtop.xa.vinit) v(xtop.xb.vinit)
 + v(iso_a) v(iso_b) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
 tran 1n 12u
 
+* Run length
+* A run that ngspice ended early prints where it stopped and no figure.
+let reached = 0
+let reached = time[length(time) - 1]
+let reached_us = reached * 1e6
+let complete = reached gt 11.999u
+
 let last = length(time) - 1
 let half = v(vdda)[last] / 2
 
@@ -56,21 +63,25 @@ meas tran core_b_reset find v(xtop.xb.vinit) at=3u
 meas tran iso_a_peak   max  v(iso_a) from=3u to=12u
 meas tran iso_b_peak   max  v(iso_b) from=3u to=12u
 
-echo "gates_closed_end = $&gates_closed"
-echo "gate_a_closed_end = $&gate_a"
-echo "gate_b_closed_end = $&gate_b"
-echo "vout_error_mv = $&vout_error"
-echo "core_gap_mv = $&core_gap"
-echo "core_a_final_v = $&core_a_final"
-echo "core_b_final_v = $&core_b_final"
-echo "vout_final_v = $&vout_final"
-echo "vbuf_a_final_v = $&vbuf_a_final"
-echo "vbuf_b_final_v = $&vbuf_b_final"
-echo "vout_reset_v = $&vout_reset"
-echo "vbuf_b_reset_v = $&vbuf_b_reset"
-echo "core_b_reset_v = $&core_b_reset"
-echo "iso_a_peak_v = $&iso_a_peak"
-echo "iso_b_peak_v = $&iso_b_peak"
+if complete
+  echo "gates_closed_end = $&gates_closed"
+  echo "gate_a_closed_end = $&gate_a"
+  echo "gate_b_closed_end = $&gate_b"
+  echo "vout_error_mv = $&vout_error"
+  echo "core_gap_mv = $&core_gap"
+  echo "core_a_final_v = $&core_a_final"
+  echo "core_b_final_v = $&core_b_final"
+  echo "vout_final_v = $&vout_final"
+  echo "vbuf_a_final_v = $&vbuf_a_final"
+  echo "vbuf_b_final_v = $&vbuf_b_final"
+  echo "vout_reset_v = $&vout_reset"
+  echo "vbuf_b_reset_v = $&vbuf_b_reset"
+  echo "core_b_reset_v = $&core_b_reset"
+  echo "iso_a_peak_v = $&iso_a_peak"
+  echo "iso_b_peak_v = $&iso_b_peak"
+else
+  echo "stopped_at_us = $&reached_us"
+end
 .endc
 
 .end

@@ -51,6 +51,13 @@ set num_threads=1
 save v(vout) v(select) v(xtop.xa.vinit) v(xtop.xb.vinit) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
 tran 1n 10.1u
 
+* Run length
+* A run that ngspice ended early prints where it stopped and no figure.
+let reached = 0
+let reached = time[length(time) - 1]
+let reached_us = reached * 1e6
+let complete = reached gt 10.099u
+
 let half = v(vdda)[0] / 2
 
 * Merged output against its level before the first strike
@@ -86,11 +93,15 @@ if error6 > tolerance
   end
 end
 
-echo "peak_dev_mv = $&dev"
-echo "peak_dev_up_mv = $&dev_up"
-echo "peak_dev_down_mv = $&dev_down"
-echo "vout_v = $&vout_level"
-echo "restart_us = $&restart"
+if complete
+  echo "peak_dev_mv = $&dev"
+  echo "peak_dev_up_mv = $&dev_up"
+  echo "peak_dev_down_mv = $&dev_down"
+  echo "vout_v = $&vout_level"
+  echo "restart_us = $&restart"
+else
+  echo "stopped_at_us = $&reached_us"
+end
 .endc
 
 .end

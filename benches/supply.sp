@@ -20,6 +20,13 @@ set num_threads=1
 save i(vdda) i(vddd) i(vclk)
 tran 1n 3u
 
+* Run length
+* A run that ngspice ended early prints where it stopped and no figure.
+let reached = 0
+let reached = time[length(time) - 1]
+let reached_us = reached * 1e6
+let complete = reached gt 2.999u
+
 * 32 whole CLK cycles after reset
 meas tran idda avg i(vdda) from=1u to=3u
 meas tran iddd avg i(vddd) from=1u to=3u
@@ -28,9 +35,13 @@ let analog = -idda * 1e6
 let digital = -iddd * 1e6
 let total = analog + digital
 
-echo "idd_ua = $&total"
-echo "idda_ua = $&analog"
-echo "iddd_ua = $&digital"
+if complete
+  echo "idd_ua = $&total"
+  echo "idda_ua = $&analog"
+  echo "iddd_ua = $&digital"
+else
+  echo "stopped_at_us = $&reached_us"
+end
 .endc
 
 .end

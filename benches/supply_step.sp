@@ -42,6 +42,13 @@ save v(t_end) v(vout) v(iso_a) v(iso_b) v(vddd) v(xtop.vbuf_a) v(xtop.vbuf_b)
 alter @vclk[pulse] = [ 0 0 1 1n 1n 1n 2n ]
 tran 5n 2.3u
 
+* Run length
+* A run that ngspice ended early prints where it stopped and no figure.
+let reached = 0
+let reached = time[length(time) - 1]
+let reached_us = reached * 1e6
+let complete = reached gt 2.299u
+
 * Count every rising edge of either isolation output after reset
 let stop = v(t_end)[0]
 let threshold = 0.6
@@ -75,9 +82,13 @@ meas tran vout_max max v(vout) from=0.3u to=$&stop
 meas tran vout_min min v(vout) from=0.3u to=$&stop
 let vout_swing = (vout_max - vout_min) * 1e3
 
-echo "false_isolations = $&count"
-echo "branch_spread_max_mv = $&spread_max"
-echo "vout_swing_mv = $&vout_swing"
+if complete
+  echo "false_isolations = $&count"
+  echo "branch_spread_max_mv = $&spread_max"
+  echo "vout_swing_mv = $&vout_swing"
+else
+  echo "stopped_at_us = $&reached_us"
+end
 .endc
 
 .end

@@ -122,13 +122,22 @@ deck and of 6 of 30 mismatch samples; itl1=500 is set for that.
 ..................................
 
 The first mismatch run at tt (signoff sim mismatch, 24 of 30 samples
-converged) gave a sigma of 6.7 mV, and the full run of 2026-12-24 gave 7.2 mV
-over the 23 samples whose operating point converged. The first run gave for vbuf_a - vbuf_b, against 6 mV. The core
-outputs alone differ by 6.6 mV sigma and the Q1 VBE difference by 1.1 mV
-sigma, so the npn array (about 3.6 mV through a gain of 5) is not the main
-share. The error amplifier pair (32u/15u) and the PMOS mirrors (16u/8u) are
-the next suspects; neither was enlarged in this first cut, so no attempt at
-this limit is recorded yet.
+converged) gave a sigma of vbuf_a - vbuf_b of 6.7 mV, and the full run of
+2026-12-24 gave 7.2 mV over the 23 samples whose operating point converged,
+against 6 mV. The core outputs alone differed by 6.6 mV sigma and the Q1 VBE
+difference by 1.1 mV sigma, so the npn array (about 3.6 mV through a gain of
+5) is not the main share. The error amplifier pair (32u/15u) and the PMOS
+mirrors (16u/8u) are the next suspects; neither was enlarged in this first
+cut, so no attempt at this limit is recorded yet.
+
+In the CI run of section 2.3 (after the restart fix of section 1.8), 28 of the
+30 samples converged (samples 1 and 18 failed their operating point, and
+sample 12 converged only through ngspice's transient fallback). Over those 28
+the printed branch differences have a sample sigma of 5.86 mV, the core
+outputs 5.97 mV, the buffers 0.79 mV and the Q1 VBE 1.07 mV; these were
+computed from the runs' printed figures, not by signoff, which takes no
+sigma while two samples give no value. The 28 do not show the limit met: the
+two missing samples could move the sigma either way.
 
 1.8 A core held off does not restart
 ....................................
@@ -266,6 +275,42 @@ function_tt must be met; the tie cells were kept. With stops that move with
 any change of the netlist (section 1.9), the operating point failures stay
 listed as such.
 
+1.11 Two operating points at ss_cold
+....................................
+
+The tc deck's operating point at ss_cold fails, as in the first full run.
+Two direct runs of that deck converged: one with rshunt 1e10 (10 Gohm from
+every node to ground), which gave a box TC of 15.9 ppm/C, and one with
+nodesets of the sequencer's reset state, which gave 27.5 ppm/C. Their VOUT
+differed by 6 mV at -30 C (0.6089 against 0.6027 V), with both cores equal
+within each run, so at ss_cold the simulator finds more than one state of
+the cores. Which one a part takes was not found; neither change was kept, and
+tc_box and psrr_10k stay listed with their failed ss_cold operating point.
+
+1.12 Figures printed from runs that stopped
+..........................................
+
+The CI run of commit 1c646a5 showed the decks printing figures from runs that
+had not reached their end: the startup run at ss_cold, stopped at 12.19 us,
+printed a settle time of 11.96 us and both gates closed; the skew runs at tt
+and ss_cold printed both gates closed at their stop; the supply_step runs
+whose operating point failed printed no false isolation (the count kept its
+start value of 0); and the function run at ss_cold, stopped before its
+second strike, printed the first strike's detection as the worst of two.
+signoff took no value from any of them, since ngspice reported each stop,
+but a reader of the run log would have. The startup deck also printed the
+cores' settle times in seconds under a name in microseconds, and took a
+settle time of 0 when a core's crossing was not found.
+
+Fix: every transient deck (function, strike, startup, skew, supply_step,
+supply) reads the last time point, and a run that ended early prints only
+``stopped_at_us``. The function deck prints the worst detection only when
+both strikes opened the gate, and the startup deck the worst settle time
+only when both cores' crossings were found, each in microseconds. The
+supply_step and function decks were run at tt after the change (signoff
+sim), with the same figures for the runs that went through and
+``stopped_at_us = 0`` for the six whose operating point failed.
+
 2. Simulation rate
 ------------------
 
@@ -392,6 +437,90 @@ ideal diodes (diagnostic netlist) the function deck reached its 0.52 us stop
 in 16 s of CPU, against 27 to 33 s with the array, so the VBIC units take
 about half of every Newton iteration.
 
+2.3 CI run of this issue
+........................
+
+The CI run of commit 1c646a5 (2026-12-24, ``.ci/run`` on a clean clone, 8
+cores, empty HOME, timed with ``/usr/bin/time -v``) took 34 minutes of wall
+time and 232 minutes of CPU (13 915 s user and 35 s system). The decks
+changed after it only in what they print (section 1.12). The table
+below gives each bench's share, from the start and end times of each run's
+files; a run is one ngspice thread, so its wall time is its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Stopped or no op
+     - Mean run
+     - Longest run
+     - Sum
+   * - strike
+     - 12
+     - 10
+     - 325 s
+     - 670 s
+     - 65.0 min
+   * - startup
+     - 3
+     - 1
+     - 1050 s
+     - 1301 s
+     - 52.5 min
+   * - supply_step
+     - 90
+     - 18
+     - 34 s
+     - 73 s
+     - 50.7 min
+   * - skew
+     - 3
+     - 2
+     - 448 s
+     - 684 s
+     - 22.4 min
+   * - function
+     - 3
+     - 1
+     - 427 s
+     - 503 s
+     - 21.3 min
+   * - mismatch
+     - 30
+     - 2
+     - 24 s
+     - 69 s
+     - 12.2 min
+   * - supply, tc, psrr, stability
+     - 10
+     - 2
+     - 52 s
+     - 186 s
+     - 8.7 min
+
+The runs that went through give the full circuit's rate, including the
+operating point: the function run at tt 106 s of CPU per simulated us (475 s
+for 4.5 us at a 0.5 ns step cap), the supply run 62 s per us (186 s for 3 us,
+clock running), the skew run at ff_hot 57 s per us (684 s for 12 us), the startup
+run at tt 50 s per us (1240 s for 25 us) and the supply_step runs 15 s per us with the
+clock held (34 s for 2.3 us). That is 3.5 to 9 times the 12 s per us that the
+plan needs, for the reasons of sections 2.1 and 2.2: the sequencer's clock
+edges, which set most time points whenever the clock runs, the step caps that
+the gate edges need, and the npn array, which takes about half of each Newton
+iteration.
+
+On 2 cores the same work would take about 116 minutes (the CPU time
+halved), plus about a minute of packages and synthesis, against CI's 120
+minutes. Runs under an 8-way load are slower than runs with fewer beside
+them: the supply run at tt, repeated from CI's run folder beside one to four
+other ngspice runs, took 155 s of CPU against 186 s in CI. The margin is
+small, and it rests on the stops: 10 of the 12 strike runs ended early. Were they all to run their 10.1 us at about
+70 s per us, the strike bench alone would take about 140 minutes of CPU
+instead of 65, and CI would no longer fit on 2 cores. No run was shortened
+or dropped for this issue; the rate is the first thing to work on once the
+stops are found.
+
 3. Seen and left alone
 ----------------------
 
@@ -404,6 +533,8 @@ These were seen while building the first cut and are not fixed in it:
   1.10, whose cause inside the sequencer's netlist was not found.
 - The kit's tie cells, whose floating diode nodes weaken the operating point
   (section 1.10).
+- The cores' operating point at ss_cold, where two converged runs differed
+  by 6 mV (section 1.11).
 - The unselected nodes of the tap ladder's steering tree float between off
   switches, and the PSP noise nodes of those switches show as singular in
   the operating point.

@@ -134,8 +134,10 @@ the circuit as built.
      - skew bench: core B stopped through reset and restarted after it
        (own rows startup_skew_gates, startup_skew_vout, startup_skew_cores)
      - yes; in a direct tt run core B, released between 4 and 5 us, rose
-       from 5 mV to 0.24 V by 5.3 us, where ngspice stopped; the signoff
-       run at tt stops at 5.12 us
+       from 5 mV to 0.24 V by 5.3 us, where ngspice stopped; in the CI run
+       of 2026-12-24 the tt and ss_cold runs stop at 5.12 and 5.15 us, and
+       the ff_hot run went through with both gates closed, VOUT 0.54 mV
+       from the branch mean and the cores 0.41 mV apart
    * - S2
      - A strike that pulls the mirror gate down raises the copy current, so
        the window widens and detection slows.

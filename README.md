@@ -24,33 +24,32 @@ branches (a supply step, start-up) isolates nothing.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes
-from the full `signoff run` of 2026-12-24 on commit f40f1f9, whose circuit and
-benches equal those of 95179b0. "stops" means that ngspice ended the run with
-"timestep too small" or a failed operating point, so signoff took no value
-from it; the figure in brackets is what the run printed before it stopped.
+Every figure below is from the schematic (no layout is drawn yet) and from
+the CI run of 2026-12-24 (`.ci/run` on a clean clone of the commit that
+brought this table, 8 cores). "stops" means that ngspice ended the run with
+"timestep too small", and "no op" that its operating point failed; signoff took no value from such a run (design notes,
+sections 1.9 and 1.10).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, strike to isolation | at most 50 ns | 33.1 ns | | | met |
-| function, strike to isolation | at most 50 ns | 33.1 ns | stops (27.6 ns, first strike) | stops (27.1 ns, first strike) | pending |
-| strike_peak, 200 fC | at most 10 mV | stops (1.49 mV) | stops (1.17 mV) | stops (1.51 mV) | pending |
-| tc_box | at most 50 ppm/C | 14.3 | stops (operating point) | 19.1 | pending |
-| branch_mismatch_sigma, 30 samples | at most 6 mV | 7.2 mV over 23 samples, 7 stop | | | pending |
-| false_isolations, 30 samples a corner | 0 | 0 in 21 runs, 9 stop | 0 in 17 runs, 13 stop | 0 in 24 runs, 6 stop | pending |
-| psrr_10k | at least 40 dB | 58.2 dB | stops (operating point) | 56.6 dB | pending |
-| core_settle | at most 20 us | stops at 12.9 us | stops at 11.1 us | 12.5 us | pending |
+| function_tt, strike to isolation | at most 50 ns | 35.1 ns | | | met |
+| function, strike to isolation | at most 50 ns | 35.1 ns | stops at 2.54 us | 33.4 ns | pending |
+| strike_peak, 200 fC | at most 10 mV | stops | stops | 1.18 mV (worst branch) | pending |
+| tc_box | at most 50 ppm/C | 14.5 | no op | 19.9 | pending |
+| branch_mismatch_sigma, 30 samples | at most 6 mV | no value: 2 of 30 no op (5.86 mV over the other 28) | | | pending |
+| false_isolations, 30 samples a corner | 0 | 0 in 24 runs, 6 no op | 0 in 25 runs, 5 no op | 0 in 23 runs, 7 no op | pending |
+| psrr_10k | at least 40 dB | 58.2 dB | no op | 55.9 dB | pending |
+| core_settle | at most 20 us | 9.38 us | stops at 12.19 us | 12.20 us | pending |
 | supply_current | at most 250 uA | 151.4 uA | | | met |
-| core_loop_pm | at least 45 deg | 59.3 | 58.4 | 51.0 | met |
+| core_loop_pm | at least 45 deg | 59.3 | 58.4 | 50.9 | met |
 | buffer_loop_pm | at least 45 deg | 68.5 | 65.3 | 66.9 | met |
-| startup_skew_gates (own row) | 2 closed | 0 | stops at 8.2 us | 1 | pending |
-| startup_skew_vout (own row) | at most 2 mV | 750 mV | stops at 8.2 us | 274 mV | pending |
-| strike_1pc_peak (stretch) | at most 20 mV | stops (0.92 mV) | stops (1.55 mV) | stops (0.95 mV) | not measured |
+| startup_skew_gates, _vout, _cores (own rows) | 2 closed, 2 mV, 16 mV | stops at 5.12 us | stops at 5.15 us | 2 closed, 0.54 mV, 0.41 mV | pending |
+| strike_1pc_peak (stretch) | at most 20 mV | stops | stops | stops | not measured |
 | model, logic and flow rows | | | | | not built |
 
-The function run at tt also printed a reclose 501.6 ns (positive strike) and
-519.2 ns (negative strike) after re-entry, a peak VOUT deviation of 1.49 mV
-and VOUT at 0.5993 V with both gates closed before and after the strikes.
+The function run at tt also printed a reclose 558 ns (raising strike) and
+514 ns (lowering strike) after re-entry, a peak VOUT deviation of 1.41 mV and
+VOUT at 0.5993 V with both gates closed before and after the strikes.
 
 ## Commands
 
@@ -64,6 +63,9 @@ The tests build the sequencer netlist from source, run the unit tests of the
 project's scripts and then `signoff run` on every configuration in signoff/:
 
     make test
+
+The CI run of commit 1c646a5 took 34 minutes on 8 cores and 232 minutes of
+CPU, about 116 minutes on 2 cores (design notes, section 2.3).
 
 ## Tools
 
