@@ -510,16 +510,28 @@ edges, which set most time points whenever the clock runs, the step caps that
 the gate edges need, and the npn array, which takes about half of each Newton
 iteration.
 
-On 2 cores the same work would take about 116 minutes (the CPU time
-halved), plus about a minute of packages and synthesis, against CI's 120
-minutes. Runs under an 8-way load are slower than runs with fewer beside
-them: the supply run at tt, repeated from CI's run folder beside one to four
-other ngspice runs, took 155 s of CPU against 186 s in CI. The margin is
-small, and it rests on the stops: 10 of the 12 strike runs ended early. Were they all to run their 10.1 us at about
-70 s per us, the strike bench alone would take about 140 minutes of CPU
-instead of 65, and CI would no longer fit on 2 cores. No run was shortened
-or dropped for this issue; the rate is the first thing to work on once the
-stops are found.
+The same circuit and benches were run twice more in CI on
+2026-12-24, at commit b9c1b9a, whose decks differ only in what they print:
+on 8 cores in 37 minutes of wall time and 249 minutes of CPU, and held to 2
+cores (``taskset -c 0,1``, so signoff ran two runs at a time) in 125 minutes
+of wall time and 241 minutes of CPU, with the same verdict and figures. That
+is 5 minutes over CI's limit of 120 minutes on 2 cores, so the issue's aim of
+CI within the limit on 2 cores is not met; it stands as the project's own row
+ci_two_cores in signoff/pending.
+
+Halving the CPU time of the 8-core runs (116 and 125 minutes) gives about the
+2-core wall time; runs two at a time were neither clearly faster nor slower
+than eight at a time. The rate is the cause, and the stops hide part of it:
+10 of the 12 strike runs ended early. Were they all to run their 10.1 us at
+about 70 s per us, the strike bench alone would take about 140 minutes of
+CPU instead of 65 to 71. No run was shortened or dropped for this issue.
+
+One change was tried for the rate: the startup and skew decks of commit
+b9c1b9a at a 5 ns step cap instead of 1 ns (direct ngspice runs of CI's run
+decks, 2026-12-24). All six runs stopped with 'timestep too small', the
+startup runs at 5.46 to 5.67 us (at 1 ns the tt and ff_hot runs go through
+25 us) and the skew runs at 0.19 us (tt, ss_cold) and 8.61 us (ff_hot, which
+goes through 12 us at 1 ns). The 1 ns cap was kept.
 
 3. Seen and left alone
 ----------------------

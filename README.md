@@ -64,8 +64,9 @@ project's scripts and then `signoff run` on every configuration in signoff/:
 
     make test
 
-The CI run of commit 1c646a5 took 34 minutes on 8 cores and 232 minutes of
-CPU, about 116 minutes on 2 cores (design notes, section 2.3).
+The CI run of commit b9c1b9a took 37 minutes on 8 cores and 125 minutes
+held to 2 cores, 5 minutes over CI's limit of 120 (design notes, section
+2.3; listed in signoff/pending).
 
 ## Tools
 
