@@ -5,12 +5,13 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq cells qarray test unit signoff strike clean
+.PHONY: all seq logic cells qarray test unit signoff strike function-transistor clean
 
-all: seq cells
+all: seq logic cells
 
 # Sequencer netlist
 seq: $(BUILD)/rtl/mocir_seq.spice
@@ -20,6 +21,25 @@ $(BUILD)/rtl/mocir_seq.spice: rtl/mocir_seq.sv scripts/synth_seq.tcl scripts/jso
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT=$(BUILD)/rtl yosys -q -l $(BUILD)/rtl/synth.log -c scripts/synth_seq.tcl
 	$(PYTHON) scripts/json_to_spice.py $(BUILD)/rtl/mocir_seq.json $@ \
 	    --top mocir_seq --cells $(STDCELL)/spice/sg13g2_stdcell.spice
+
+# Sequencer as event-driven logic
+# The full-circuit benches run the gate-level netlist in Icarus through
+# d_cosim, on timing-free copies of the kit's cell models, and take the
+# bench clock from a d_source edge file.
+logic: $(BUILD)/rtl/mocir_seq.vvp $(BUILD)/rtl/clock_16m.txt
+
+$(BUILD)/rtl/mocir_seq.v: $(BUILD)/rtl/mocir_seq.spice
+
+$(BUILD)/rtl/sg13g2_cells.v: scripts/gen_cell_models.py
+	mkdir -p $(BUILD)/rtl
+	$(PYTHON) scripts/gen_cell_models.py $(CELL_V)/sg13g2_stdcell.v -o $@
+
+$(BUILD)/rtl/mocir_seq.vvp: $(BUILD)/rtl/mocir_seq.v $(BUILD)/rtl/sg13g2_cells.v
+	iverilog -g2012 -s mocir_seq -o $@ $(CELL_V)/sg13g2_udp.v $(BUILD)/rtl/sg13g2_cells.v $<
+
+$(BUILD)/rtl/clock_16m.txt: scripts/gen_clock.py
+	mkdir -p $(BUILD)/rtl
+	$(PYTHON) scripts/gen_clock.py --length-us 100 -o $@
 
 # Generated npn array
 # The committed netlist must equal what its generator writes now.
@@ -44,6 +64,20 @@ signoff: all
 # Main job: the whole circuit at tt through a strike on branch A
 strike: all
 	signoff sim signoff/mocir.toml function --corner tt
+
+# Record: the function deck with the sequencer as kit transistors
+# The same deck and configuration, with the all-transistor rig swapped in,
+# at tt and ss_cold. Figures are printed for the design notes.
+RECORDS := $(BUILD)/records
+
+function-transistor: all
+	mkdir -p $(RECORDS)
+	sed 's#benches/rig.spice#benches/rig_transistor.spice#' benches/function.sp > $(RECORDS)/function_transistor.sp
+	sed 's#"benches/function.sp"#"$(RECORDS)/function_transistor.sp"#' signoff/mocir.toml > $(RECORDS)/mocir_transistor.toml
+	grep -q rig_transistor $(RECORDS)/function_transistor.sp
+	grep -q function_transistor $(RECORDS)/mocir_transistor.toml
+	signoff sim $(RECORDS)/mocir_transistor.toml function --corner tt
+	signoff sim $(RECORDS)/mocir_transistor.toml function --corner ss_cold
 
 clean:
 	rm -rf $(BUILD)

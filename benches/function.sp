@@ -35,9 +35,11 @@ Rmark mark 0 1k
 set num_threads=1
 * Step
 * The main job's runs are short, so they take ngspice's default truncation
-* tolerance and a 0.5 ns step cap; with these the tt run went through both
-* strikes, where the longer decks' settings stopped (design notes, 1.9).
+* tolerance and a 0.5 ns step cap. xtrtol keeps it with the event-driven
+* sequencer, where ngspice would otherwise drop to a truncation tolerance
+* of 1; trtol serves the all-transistor record of the same deck.
 option trtol=7
+set xtrtol=7
 save v(vout) v(xtop.xa.en) v(xtop.xb.en) v(xtop.xa.vinit) v(xtop.vbuf_a) v(xtop.vbuf_b)
 + v(xtop.hi_a) v(xtop.lo_a) v(xtop.hi_d) v(xtop.lo_d) v(iso_a) v(iso_b) v(vdda)
 tran 0.5n 4.5u

@@ -1,33 +1,12 @@
 * ==============================================================================
-* rig.spice    Common testbench rig around mocir_top
+* rig.spice    Full-circuit rig, sequencer as event-driven logic
 * ==============================================================================
-* The deck provides vdda, vddd and rst_n.
 
-.include $ROOT/cells/mocir_branch.spice
-.include $ROOT/cells/mocir_top.spice
-.include $ROOT/build/rtl/mocir_seq.spice
+.include $ROOT/benches/rig_macro.spice
+.include $ROOT/benches/seq_cosim.spice
 
-* Clock, 16 MHz from 50 ohm
-Vclk clk_s 0 pulse(0 {vddd} 10n 0.5n 0.5n 30.75n 62.5n)
-Rclk clk_s clk 50
+* Clock, 16 MHz
+* The edges sit at the midpoints of the analog clock's 0.5 ns edges.
+.model clock_16m d_source(input_file="$ROOT/build/rtl/clock_16m.txt")
+Aclock [clk] clock_16m
 
-* Pin and wire loads, estimated
-* Without them the 50 ohm sources drive a few fF of gate, a time constant of
-* a fraction of a picosecond that stalled the transient at clock edges.
-Cpin_clk clk   0 50f
-Cpin_rst rst_n 0 50f
-
-* Window code 7 (16 mV)
-Rw0 vddd wcode0 1k
-Rw1 vddd wcode1 1k
-Rw2 vddd wcode2 1k
-Rw3 0    wcode3 1k
-
-* Macro
-Xtop vdda vddd 0 vout clk rst_n wcode0 wcode1 wcode2 wcode3 iso_a iso_b mocir_top
-
-* Loads
-* 1 pF LDO error-amplifier gate on VOUT, and a telemetry input on each ISO pin
-Xldo vout 0 cap_cmim w=25.8u l=25.8u
-Cia  iso_a 0 10f
-Cib  iso_b 0 10f

@@ -24,6 +24,7 @@ Bhold vdda xtop.xb.pg I = (v(vdda) - v(xtop.xb.pg)) * 1m * max(0, min(min(1, (ti
 
 .control
 set num_threads=1
+set xtrtol=20
 save v(vout) v(xtop.vbuf_a) v(xtop.vbuf_b) v(xtop.xa.vinit) v(xtop.xb.vinit)
 + v(iso_a) v(iso_b) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
 tran 1n 12u

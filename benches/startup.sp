@@ -17,6 +17,7 @@ Crst rst_n 0 10p
 
 .control
 set num_threads=1
+set xtrtol=20
 save v(vout) v(xtop.vbuf_a) v(xtop.vbuf_b) v(xtop.xa.vinit) v(xtop.xb.vinit) v(iso_a) v(iso_b) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
 tran 1n 25u uic
 

@@ -48,6 +48,7 @@ Rmark mark 0 1k
 
 .control
 set num_threads=1
+set xtrtol=20
 save v(vout) v(select) v(xtop.xa.vinit) v(xtop.xb.vinit) v(xtop.xa.en) v(xtop.xb.en) v(vdda)
 tran 1n 10.1u
 

@@ -3,7 +3,7 @@ MOCIR supply: idle supply current of both supplies
 * supply.sp    Idle current of VDDA and VDDD
 * ==============================================================================
 
-.include $ROOT/benches/rig.spice
+.include $ROOT/benches/rig_transistor.spice
 
 * Supplies through 1 ohm
 Vdda vdda_s 0 {vdd}

@@ -31,15 +31,8 @@ Vend t_end 0 {t_end}
 
 .control
 set num_threads=1
+set xtrtol=20
 save v(t_end) v(vout) v(iso_a) v(iso_b) v(vddd) v(xtop.vbuf_a) v(xtop.vbuf_b)
-
-* Clock held low
-* A gate opens only through the sequencer's asynchronous set, so a false
-* isolation needs no clock, and the idle sequencer gates the clock off. The
-* 16 MHz edges at the gate cell took three quarters of the time points of a
-* tt run (2133 against 512) and moved its branch spread by 2 uV. With no
-* edge in the sequencer the run needs no 1 ns step cap either.
-alter @vclk[pulse] = [ 0 0 1 1n 1n 1n 2n ]
 tran 5n 2.3u
 
 * Run length

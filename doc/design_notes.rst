@@ -311,6 +311,87 @@ supply_step and function decks were run at tt after the change (signoff
 sim), with the same figures for the runs that went through and
 ``stopped_at_us = 0`` for the six whose operating point failed.
 
+1.13 Sequencer as event-driven logic
+....................................
+
+The transient stops of sections 1.4 and 1.9 needed the sequencer's kit cells
+in the circuit. Every full-circuit deck now runs the sequencer's gate-level
+netlist in Icarus through d_cosim (benches/seq_cosim.spice), on copies of
+the kit's cell models with their timing checks removed
+(scripts/gen_cell_models.py), with a kit sg13g2_buf_1 as transistors at
+every pin, adc and dac bridges of 10 ps and 50 ps between, and the clock as
+a d_source edge file whose edges sit at the midpoints of the analog clock's
+(scripts/gen_clock.py). An unknown logic output drives its pin low, the
+reset state of the gates. ngspice lowers the truncation tolerance to 1 for
+XSPICE devices unless ``xtrtol`` is set, so each transient deck sets it to
+its former trtol. The supply bench keeps the all-transistor sequencer,
+whose VDDD current counts, and ``make function-transistor`` runs the
+function deck with it.
+
+In the signoff run of the tree of this change (a copy, 4 cores,
+2026-12-24) every transient of every bench reached its end, where the CI
+run of section 2.3 had 16 runs stop. The two sequencer views agree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Detection
+     - Reclose (raising, lowering)
+     - Peak VOUT deviation
+   * - function, tt, event-driven
+     - 34.84 ns
+     - 557.8, 513.2 ns
+     - 1.414 mV
+   * - function, tt, kit transistors (make function-transistor)
+     - 35.15 ns
+     - 558.2, 514.1 ns
+     - 1.412 mV
+   * - function, ss_cold, event-driven
+     - 40.28 ns
+     - 504.3, 534.8 ns
+     - 1.257 mV
+   * - function, ss_cold, kit transistors
+     - 40.85 ns
+     - 505.2, 536.0 ns
+     - 1.256 mV
+
+1.14 Operating points that still fail
+.....................................
+
+With the event-driven sequencer 1 of 30 mismatch samples and 8 of 90
+supply_step samples (tt 1, ss_cold 3, ff_hot 4) still fail their operating
+point at the CI's seeds. Every failing log names a node of branch B's tap
+ladder as singular first (a steering-tree node, a string node, the internal
+node of an rppd unit or the noise node of a tree switch), and the npn13G2
+model then reports a NaN temperature. At the all-zero start every npn13G2
+carries no current, where its self-heating gives NaN, and the steering
+tree's inner nodes are reached only through off channels, to which the
+OSDI MOS model adds no gmin. With the two trees removed from a failing
+deck's netlist (diagnostic, code 7 hard-wired) its operating point
+converged. The outcome of the other failing cases flips with any small
+change, which is why no option was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change on failing decks (operating point only)
+     - Result
+   * - nodesets of the cores, buffers and VOUT in the full rig
+     - 30 of 30 mismatch samples converged, but tc at tt, psrr at ss_cold,
+       function at ff_hot, supply and 9 supply_step samples then failed;
+       removed
+   * - rshunt 1e12
+     - mismatch sample 3 converged, function and skew at ff_hot failed, and
+       VOUT moved by 46 uV through the npn thermal nodes
+   * - Sparse solver; reltol 1e-3; abstol 1e-12
+     - each converged the two cases tried
+   * - gmin 1e-10; gminsteps 50; noopiter; itl1 2000
+     - failed
+
+The fix that this points to is in the circuit: a tap select that leaves no
+node between off switches, and a start with current in the npn units.
+
 2. Simulation rate
 ------------------
 
@@ -532,6 +613,76 @@ decks, 2026-12-24). All six runs stopped with 'timestep too small', the
 startup runs at 5.46 to 5.67 us (at 1 ns the tt and ff_hot runs go through
 25 us) and the skew runs at 0.19 us (tt, ss_cold) and 8.61 us (ff_hot, which
 goes through 12 us at 1 ns). The 1 ns cap was kept.
+
+2.4 Event-driven sequencer
+..........................
+
+The signoff run of section 1.13 took 19 minutes of wall time on 4 cores and
+73 minutes of CPU, against 241 minutes in the CI run of section 2.3. The
+table below gives each bench's share, from the start and end times of each
+run's files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - No operating point
+     - Mean run
+     - Sum
+     - s per simulated us
+   * - strike
+     - 12
+     - 0
+     - 118 s
+     - 23.6 min
+     - 12
+   * - supply_step
+     - 90
+     - 8
+     - 13 s
+     - 19.7 min
+     - 6
+   * - startup
+     - 3
+     - 0
+     - 221 s
+     - 11.0 min
+     - 9
+   * - skew
+     - 3
+     - 0
+     - 124 s
+     - 6.2 min
+     - 10
+   * - function
+     - 3
+     - 0
+     - 103 s
+     - 5.1 min
+     - 23
+   * - mismatch
+     - 30
+     - 1
+     - 6 s
+     - 3.0 min
+     - op only
+   * - supply (kit-transistor sequencer)
+     - 1
+     - 0
+     - 134 s
+     - 2.2 min
+     - 45
+   * - tc, psrr, stability
+     - 9
+     - 0
+     - 17 s
+     - 2.5 min
+     -
+
+The rates include each run's operating point. The function deck keeps its
+0.5 ns step cap and trtol 7, so it runs at twice the strike deck's rate.
+The CI time on 2 cores was not measured for this change.
 
 3. Seen and left alone
 ----------------------

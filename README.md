@@ -24,32 +24,32 @@ branches (a supply step, start-up) isolates nothing.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and from
-the CI run of 2026-12-24 (`.ci/run` on a clean clone of the commit that
-brought this table, 8 cores). "stops" means that ngspice ended the run with
-"timestep too small", and "no op" that its operating point failed; signoff took no value from such a run (design notes,
-sections 1.9 and 1.10).
+Every figure below is from the schematic (no layout is drawn yet), from the
+signoff run of the tree of the commit that brought this table, made on a
+copy of it on 4 cores on 2026-12-24. The sequencer runs as event-driven
+logic in every full-circuit bench but the supply bench, and every transient
+of that run reached its end. "no op" counts the samples whose operating
+point failed, from which signoff takes no value (design notes, 1.14).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, strike to isolation | at most 50 ns | 35.1 ns | | | met |
-| function, strike to isolation | at most 50 ns | 35.1 ns | stops at 2.54 us | 33.4 ns | pending |
-| strike_peak, 200 fC | at most 10 mV | stops | stops | 1.18 mV (worst branch) | pending |
-| tc_box | at most 50 ppm/C | 14.5 | no op | 19.9 | pending |
-| branch_mismatch_sigma, 30 samples | at most 6 mV | no value: 2 of 30 no op (5.86 mV over the other 28) | | | pending |
-| false_isolations, 30 samples a corner | 0 | 0 in 24 runs, 6 no op | 0 in 25 runs, 5 no op | 0 in 23 runs, 7 no op | pending |
-| psrr_10k | at least 40 dB | 58.2 dB | no op | 55.9 dB | pending |
-| core_settle | at most 20 us | 9.38 us | stops at 12.19 us | 12.20 us | pending |
+| function_tt, strike to isolation | at most 50 ns | 34.8 ns | | | met |
+| function, strike to isolation | at most 50 ns | 34.8 ns | 40.3 ns | 33.2 ns | met |
+| strike_peak, 200 fC | at most 10 mV | 1.58 mV | no figure (deck measure) | 1.18 mV | pending |
+| tc_box | at most 50 ppm/C | 14.5 | 27.5 | | met |
+| branch_mismatch_sigma, 30 samples | at most 6 mV | no value: 1 of 30 no op (5.78 mV over the other 29) | | | pending |
+| false_isolations, 30 samples a corner | 0 | 0 in 29 runs, 1 no op | 0 in 27, 3 no op | 0 in 26, 4 no op | pending |
+| psrr_10k | at least 40 dB | 58.2 dB | 44.3 dB | | met |
+| core_settle | at most 20 us | 9.38 us | 14.27 us | | met |
 | supply_current | at most 250 uA | 151.4 uA | | | met |
-| core_loop_pm | at least 45 deg | 59.3 | 58.4 | 50.9 | met |
-| buffer_loop_pm | at least 45 deg | 68.5 | 65.3 | 66.9 | met |
-| startup_skew_gates, _vout, _cores (own rows) | 2 closed, 2 mV, 16 mV | stops at 5.12 us | stops at 5.15 us | 2 closed, 0.54 mV, 0.41 mV | pending |
-| strike_1pc_peak (stretch) | at most 20 mV | stops | stops | stops | not measured |
+| core_loop_pm | at least 45 deg | 59.3 | | 50.9 | met |
+| buffer_loop_pm | at least 45 deg | 68.5 | 65.3 | | met |
+| startup_skew_gates, _vout, _cores (own rows) | 2 closed, 2 mV, 16 mV | 2 closed | worst 0.89 mV, 0.87 mV | | met |
+| strike_1pc_peak (stretch) | at most 20 mV | 0.52 mV | 1.38 mV | 0.69 mV | printed |
 | model, logic and flow rows | | | | | not built |
 
-The function run at tt also printed a reclose 558 ns (raising strike) and
-514 ns (lowering strike) after re-entry, a peak VOUT deviation of 1.41 mV and
-VOUT at 0.5993 V with both gates closed before and after the strikes.
+Blank cells lie between the least and the worst corner that signoff's table
+names and were not copied here.
 
 ## Commands
 
@@ -59,19 +59,25 @@ the reclose time, the peak VOUT deviation, VOUT's level and both gate states:
 
     make strike
 
-The tests build the sequencer netlist from source, run the unit tests of the
-project's scripts and then `signoff run` on every configuration in signoff/:
+The tests build the sequencer netlist and its event-driven form from source,
+run the unit tests of the project's scripts and then `signoff run` on every
+configuration in signoff/:
 
     make test
 
-The CI run of commit b9c1b9a took 37 minutes on 8 cores and 125 minutes
-held to 2 cores, 5 minutes over CI's limit of 120 (design notes, section
-2.3; listed in signoff/pending).
+The function deck with the sequencer as kit transistors, at tt and ss_cold,
+is a record outside CI:
+
+    make function-transistor
+
+The whole signoff run took 73 minutes of CPU (19 minutes on 4 cores) with
+the event-driven sequencer; CI on 2 cores was not measured again (design
+notes, section 2.4; listed in signoff/pending).
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, beside ngspice 45, Yosys with read_slang, Python 3 and the IHP
+machines, beside ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Python 3 and the IHP
 SG13G2 PDK under `$PDK_ROOT`. signoff's last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending with its reason; the first cut ends at SIGNOFF OPEN.
