@@ -9,9 +9,9 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells qarray test unit signoff strike function-transistor clean
+.PHONY: all seq logic cells layout qarray test unit signoff strike function-transistor clean
 
-all: seq logic cells
+all: seq logic cells layout
 
 # Sequencer netlist
 seq: $(BUILD)/rtl/mocir_seq.spice
@@ -41,12 +41,24 @@ $(BUILD)/rtl/clock_16m.txt: scripts/gen_clock.py
 	mkdir -p $(BUILD)/rtl
 	$(PYTHON) scripts/gen_clock.py --length-us 100 -o $@
 
-# Generated npn array
-# The committed netlist must equal what its generator writes now.
+# Drawn bandgap core
+# The script also redraws the committed picture, layout/bgr_core.png.
+layout: $(BUILD)/gds/bgr_core.gds
+
+$(BUILD)/gds/bgr_core.gds: layout/bgr_core.py
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bgr_core.py
+	test -s $@
+	$(PYTHON) scripts/kit_rules.py $@ bgr_core
+
+# Generated npn array and strike sources
+# The committed netlists must equal what their generators write now.
 cells:
 	mkdir -p $(BUILD)/cells
 	$(PYTHON) scripts/gen_qarray.py -o $(BUILD)/cells/bgr_qarray.spice
 	diff -q $(BUILD)/cells/bgr_qarray.spice cells/bgr_qarray.spice
+	$(PYTHON) scripts/gen_strikes.py -o $(BUILD)/cells/strike_sources.spice
+	diff -q $(BUILD)/cells/strike_sources.spice benches/strike_sources.spice
 
 qarray:
 	$(PYTHON) scripts/gen_qarray.py -o cells/bgr_qarray.spice

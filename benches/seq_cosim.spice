@@ -6,7 +6,7 @@
 * sees real input gates and real output drivers. The clock enters as a
 * digital net from the bench's d_source.
 
-.subckt mocir_seq clk rst_n hi_a lo_a hi_b lo_b hi_d lo_d iso_a iso_b vddd vss
+.subckt mocir_seq clk rst_n hi_a lo_a hi_b lo_b hi_d lo_d ok_a ok_b iso_a iso_b vddd vss
 
 * Input buffers
 Xin_rst  rst_buf  rst_n vddd vss sg13g2_buf_1
@@ -16,15 +16,17 @@ Xin_hib  hib_buf  hi_b  vddd vss sg13g2_buf_1
 Xin_lob  lob_buf  lo_b  vddd vss sg13g2_buf_1
 Xin_hid  hid_buf  hi_d  vddd vss sg13g2_buf_1
 Xin_lod  lod_buf  lo_d  vddd vss sg13g2_buf_1
+Xin_oka  oka_buf  ok_a  vddd vss sg13g2_buf_1
+Xin_okb  okb_buf  ok_b  vddd vss sg13g2_buf_1
 
 * Into the logic
 .model seq_adc adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=10p fall_delay=10p)
-Ain [rst_buf hia_buf loa_buf hib_buf lob_buf hid_buf lod_buf]
-+ [rst_d hia_d loa_d hib_d lob_d hid_d lod_d] seq_adc
+Ain [rst_buf hia_buf loa_buf hib_buf lob_buf hid_buf lod_buf oka_buf okb_buf]
++ [rst_d hia_d loa_d hib_d lob_d hid_d lod_d oka_d okb_d] seq_adc
 
 * Logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mocir_seq.vvp"] delay=10p
-Alogic [clk rst_d hia_d loa_d hib_d lob_d hid_d lod_d] [isoa_d isob_d] seq_logic
+Alogic [clk rst_d hia_d loa_d hib_d lob_d hid_d lod_d oka_d okb_d] [isoa_d isob_d] seq_logic
 
 * Out of the logic
 * An unknown output reads as low, the reset state of both gates.

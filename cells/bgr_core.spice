@@ -2,7 +2,7 @@
 * bgr_core.spice    Current-mode bandgap core with error amplifier
 * ==============================================================================
 
-.subckt bgr_core vdda vss vinit amp_out pg nbias
+.subckt bgr_core vdda vss vinit amp_out pg nbias ok
 
 * ------------------------------------------------------------------------------
 * Core
@@ -111,14 +111,11 @@ XMU4 leg2 startup vss vss sg13_lv_nmos w=0.3u l=3u ng=1 as=0.09p ad=0.09p ps=1.2
 * turns XMS off; once the core conducts, run is high and it is off.
 XMU9 a1   run     vdda vdda sg13_lv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; weak, only has to beat leakage on a1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-CW1 vinit vss 5f                                                                 ; estimated wire load
-CW2 a1    vss 5f                                                                 ; estimated wire load
-CW3 pg    vss 5f                                                                 ; estimated wire load
-CW4 leg1  vss 5f                                                                 ; estimated wire load, amplifier input
-CW5 leg2  vss 5f                                                                 ; estimated wire load, amplifier input
+* Running flag
+* run squared up on VDDA for the sequencer's input buffer.
+XMO1P ok_b run  vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u ; twice XMO1N for a mid-rail trip
+XMO1N ok_b run  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; minimum, loads run lightly
+XMO2P ok   ok_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u ; as XMO1P
+XMO2N ok   ok_b vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; drives about 10 fF of buffer gate and wire
 
 .ends bgr_core

@@ -2,13 +2,13 @@
 * mocir_branch.spice    One MOCIR branch, core to isolation switch
 * ==============================================================================
 
-.subckt mocir_branch vdda vss vout iso vbuf hi_ref lo_ref trip_hi trip_lo nbias
+.subckt mocir_branch vdda vss vout iso vbuf hi_ref lo_ref trip_hi trip_lo ok nbias
 + nbias_other wcode0 wcode1 wcode2 wcode3
 
 * Core and buffer
 * amp_out and pg are the core's loop break, joined here.
-Xcore   vdda vss vinit pg pg nbias bgr_core
-Xbuffer vdda vss vinit vbuf vbuf nbias ugbuf
+Xcore   vdda vss vinit pg pg nbias ok bgr_core
+Xbuffer vdda vss vinit vbuf vbuf nbias vbuf ugbuf
 
 * Window
 * The comparators take half their tail from the other branch's nbias, so a

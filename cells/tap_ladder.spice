@@ -1,18 +1,26 @@
 * ==============================================================================
-* tap_ladder.spice    Window tap ladder with current-steered tap select
+* tap_ladder.spice    Window ladder with binary-steered copy current
 * ==============================================================================
 
 .subckt tap_ladder vdda vss vbuf hi lo wcode0 wcode1 wcode2 wcode3 nbias
 
-* Icopy sources
-* Unit mirrors of nbias give 2 uA each, and 1 kohm units then make 2 mV steps.
-* The window is Icopy times Runit, a ratio of rppd values times VREF.
-XMN1 pd  nbias vss  vss  sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit mirror, feeds the PMOS diode
-XMP1 pd  pd    vdda vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ long L for matching of source and sink
-XMP2 ps  pd    vdda vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ upper string source
-XMN2 ns  nbias vss  vss  sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ lower string sink
+* ------------------------------------------------------------------------------
+* Unit currents
+* ------------------------------------------------------------------------------
 
+* One nbias unit (2 uA, VREF over R3) feeds a diode of eight PMOS fingers, so
+* every PMOS unit below carries 0.25 uA. Eight of them feed a diode of eight
+* NMOS units for the lower string. The window is a unit current times eight
+* rppd units, a ratio of rppd values times VREF.
+XMN1  pd  nbias vss  vss  sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ one nbias unit, 2 uA
+XMPD  pd  pd    vdda vdda sg13_lv_pmos w=16u l=8u ng=8 as=2.4p ad=2.4p ps=17u pd=17u  $ diode of eight units, 0.25 uA a unit
+XMPN  nd  pd    vdda vdda sg13_lv_pmos w=16u l=8u ng=8 as=2.4p ad=2.4p ps=17u pd=17u  $ eight units, 2 uA into the NMOS diode
+XMND  nd  nd    vss  vss  sg13_lv_nmos w=16u l=8u ng=8 as=2.4p ad=2.4p ps=17u pd=17u  $ NMOS diode, 0.25 uA a unit
+
+* ------------------------------------------------------------------------------
 * Code complements
+* ------------------------------------------------------------------------------
+
 XMP10 wcode0_b wcode0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u  $ static, minimum size
 XMN10 wcode0_b wcode0 vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ static, minimum size
 XMP11 wcode1_b wcode1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u  $ static, minimum size
@@ -22,115 +30,80 @@ XMN12 wcode2_b wcode2 vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps
 XMP13 wcode3_b wcode3 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u  $ static, minimum size
 XMN13 wcode3_b wcode3 vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ static, minimum size
 
-* Upper string
-* hi is the far end, where no current flows, so it sits at vbuf plus
-* (WCODE + 1) steps whatever the switch resistance.
-XRU1  vbuf u1  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU2  u1   u2  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU3  u2   u3  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU4  u3   u4  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU5  u4   u5  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU6  u5   u6  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU7  u6   u7  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU8  u7   u8  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU9  u8   u9  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU10 u9   u10 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU11 u10  u11 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU12 u11  u12 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU13 u12  u13 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU14 u13  u14 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU15 u14  u15 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRU16 u15  hi  vss rppd w=1u l=3.62u  $ 1 kohm unit, far end
+* ------------------------------------------------------------------------------
+* Strings
+* ------------------------------------------------------------------------------
 
-* Lower string
-XRD1  vbuf d1  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD2  d1   d2  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD3  d2   d3  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD4  d3   d4  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD5  d4   d5  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD6  d5   d6  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD7  d6   d7  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD8  d7   d8  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD9  d8   d9  vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD10 d9   d10 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD11 d10  d11 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD12 d11  d12 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD13 d12  d13 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD14 d13  d14 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD15 d14  d15 vss rppd w=1u l=3.62u  $ 1 kohm unit
-XRD16 d15  lo  vss rppd w=1u l=3.62u  $ 1 kohm unit, far end
+* Each string is eight 1 kohm units from vbuf to its far end. The copy
+* current enters at the far end, which the comparators read, so the window
+* is (WCODE + 1) x 0.25 uA x 8 kohm and no switch resistance reaches it.
+XRU1 vbuf u1 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRU2 u1   u2 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRU3 u2   u3 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRU4 u3   u4 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRU5 u4   u5 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRU6 u5   u6 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRU7 u6   u7 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRU8 u7   hi vss rppd w=1u l=3.62u  $ 1 kohm unit, far end
 
-* Upper steering tree
-* A PMOS with its gate on the bit conducts for 0, on the complement for 1.
-* Every switch sits in the 2 uA current leg, never in the signal path.
-XPS3A p3_0  wcode3   ps    vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ low drop at 2 uA and VSG 0.6 V
-XPS3B p3_1  wcode3_b ps    vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS2A p2_0  wcode2   p3_0  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS2B p2_1  wcode2_b p3_0  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS2C p2_2  wcode2   p3_1  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS2D p2_3  wcode2_b p3_1  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS1A p1_0  wcode1   p2_0  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS1B p1_1  wcode1_b p2_0  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS1C p1_2  wcode1   p2_1  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS1D p1_3  wcode1_b p2_1  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS1E p1_4  wcode1   p2_2  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS1F p1_5  wcode1_b p2_2  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS1G p1_6  wcode1   p2_3  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS1H p1_7  wcode1_b p2_3  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0A u1    wcode0   p1_0  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0B u2    wcode0_b p1_0  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0C u3    wcode0   p1_1  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0D u4    wcode0_b p1_1  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0E u5    wcode0   p1_2  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0F u6    wcode0_b p1_2  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0G u7    wcode0   p1_3  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0H u8    wcode0_b p1_3  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0I u9    wcode0   p1_4  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0J u10   wcode0_b p1_4  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0K u11   wcode0   p1_5  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0L u12   wcode0_b p1_5  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0M u13   wcode0   p1_6  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0N u14   wcode0_b p1_6  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0O u15   wcode0   p1_7  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XPS0P hi    wcode0_b p1_7  vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
+XRD1 vbuf d1 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRD2 d1   d2 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRD3 d2   d3 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRD4 d3   d4 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRD5 d4   d5 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRD6 d5   d6 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRD7 d6   d7 vss rppd w=1u l=3.62u  $ 1 kohm unit
+XRD8 d7   lo vss rppd w=1u l=3.62u  $ 1 kohm unit, far end
 
-* Lower steering tree
-* An NMOS with its gate on the complement conducts for 0, on the bit for 1.
-XNS3A n3_0  wcode3_b ns    vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ low drop at 2 uA
-XNS3B n3_1  wcode3   ns    vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS2A n2_0  wcode2_b n3_0  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS2B n2_1  wcode2   n3_0  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS2C n2_2  wcode2_b n3_1  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS2D n2_3  wcode2   n3_1  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS1A n1_0  wcode1_b n2_0  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS1B n1_1  wcode1   n2_0  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS1C n1_2  wcode1_b n2_1  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS1D n1_3  wcode1   n2_1  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS1E n1_4  wcode1_b n2_2  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS1F n1_5  wcode1   n2_2  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS1G n1_6  wcode1_b n2_3  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS1H n1_7  wcode1   n2_3  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0A d1    wcode0_b n1_0  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0B d2    wcode0   n1_0  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0C d3    wcode0_b n1_1  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0D d4    wcode0   n1_1  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0E d5    wcode0_b n1_2  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0F d6    wcode0   n1_2  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0G d7    wcode0_b n1_3  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0H d8    wcode0   n1_3  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0I d9    wcode0_b n1_4  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0J d10   wcode0   n1_4  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0K d11   wcode0_b n1_5  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0L d12   wcode0   n1_5  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0M d13   wcode0_b n1_6  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0N d14   wcode0   n1_6  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0O d15   wcode0_b n1_7  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
-XNS0P lo    wcode0   n1_7  vss  sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as above
+* ------------------------------------------------------------------------------
+* Upper string current
+* ------------------------------------------------------------------------------
 
+* Every source stays on and each code bit steers its units either into the
+* string or to vss. One switch of each pair always conducts, so no node is
+* left between off switches, and the ladder's supply current does not
+* depend on the code.
+XMPS0 hi  pd vdda vdda sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u          $ always on, the +1 of the code
+XMPB0 ub0 pd vdda vdda sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u          $ bit 0, one unit
+XMPB1 ub1 pd vdda vdda sg13_lv_pmos w=4u l=8u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u     $ bit 1, two units
+XMPB2 ub2 pd vdda vdda sg13_lv_pmos w=8u l=8u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u     $ bit 2, four units
+XMPB3 ub3 pd vdda vdda sg13_lv_pmos w=16u l=8u ng=8 as=2.4p ad=2.4p ps=17u pd=17u       $ bit 3, eight units
+
+XPS0  hi  wcode0_b ub0 vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 1
+XPD0  vss wcode0   ub0 vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 0
+XPS1  hi  wcode1_b ub1 vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 1
+XPD1  vss wcode1   ub1 vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 0
+XPS2  hi  wcode2_b ub2 vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 1
+XPD2  vss wcode2   ub2 vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 0
+XPS3  hi  wcode3_b ub3 vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 1
+XPD3  vss wcode3   ub3 vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 0
+
+* ------------------------------------------------------------------------------
+* Lower string current
+* ------------------------------------------------------------------------------
+
+XMNS0 lo  nd vss vss sg13_lv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u            $ always on, the +1 of the code
+XMNB0 db0 nd vss vss sg13_lv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u            $ bit 0, one unit
+XMNB1 db1 nd vss vss sg13_lv_nmos w=4u l=8u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u       $ bit 1, two units
+XMNB2 db2 nd vss vss sg13_lv_nmos w=8u l=8u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u       $ bit 2, four units
+XMNB3 db3 nd vss vss sg13_lv_nmos w=16u l=8u ng=8 as=2.4p ad=2.4p ps=17u pd=17u         $ bit 3, eight units
+
+XNS0  lo   wcode0   db0 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 1
+XND0  vdda wcode0_b db0 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 0
+XNS1  lo   wcode1   db1 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 1
+XND1  vdda wcode1_b db1 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 0
+XNS2  lo   wcode2   db2 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 1
+XND2  vdda wcode2_b db2 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 0
+XNS3  lo   wcode3   db3 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 1
+XND3  vdda wcode3_b db3 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ on for a 0
+
+* ------------------------------------------------------------------------------
 * Estimated wire loads
+* ------------------------------------------------------------------------------
+
 Cw1 hi vss 5f  $ estimated wire load, far end to three comparators
 Cw2 lo vss 5f  $ estimated wire load, far end to three comparators
-Cw3 ps vss 5f  $ estimated wire load
-Cw4 ns vss 5f  $ estimated wire load
+Cw3 pd vss 5f  $ estimated wire load
+Cw4 nd vss 5f  $ estimated wire load
 
 .ends tap_ladder

@@ -2,7 +2,7 @@
 * ugbuf.spice    Two-stage unity-gain buffer
 * ==============================================================================
 
-.subckt ugbuf vdda vss inp inn out nbias
+.subckt ugbuf vdda vss inp inn out nbias cm
 
 * ------------------------------------------------------------------------------
 * Cascode bias
@@ -50,10 +50,12 @@ XM8  out   x     vdda vdda sg13_lv_pmos w=4u  l=0.3u ng=1 as=1.2p  ad=1.2p  ps=8
 XM9  out   nbias vss  vss  sg13_lv_nmos w=10u l=2u   ng=5 as=1.8p  ad=1.8p  ps=13.8u pd=13.8u  $ five 2 uA units, sets the falling slew
 
 * The Miller capacitor is returned to cp, a ground-referenced node, so the
-* gate of XM8 is free to follow vdda during a supply edge. The loop through
+* gate of XM8 is free to follow vdda during a supply edge. Its output plate
+* is brought out as cm, which the branch joins to out, so the stability
+* bench can break the inner loop there. The loop through
 * XC1, XM2 and XM8 peaks near 80 MHz when XM8 is strong against XM2, so XM8
 * is kept narrow and XM2 wide.
-XC1  cp    out   cap_cmim w=29u l=29u                                                      $ about 1.3 pF for 9 to 10 MHz
+XC1  cp    cm    cap_cmim w=29u l=29u                                                      $ about 1.3 pF for 9 to 10 MHz
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -392,6 +392,197 @@ change, which is why no option was kept:
 The fix that this points to is in the circuit: a tap select that leaves no
 node between off switches, and a start with current in the npn units.
 
+1.15 Tap select without a switch tree
+.....................................
+
+The steering trees of the tap ladder left 28 nodes between off switches at
+the all-zero start, and these were the first singular nodes of the failing
+operating points (section 1.14). The ladder now has eight 1 kohm units a
+string, with the copy current entering at the far end, and the current comes
+from 0.25 uA units: an always-on unit and binary groups of 1, 2, 4 and 8
+units, each group steered by a switch pair either into its string or to a
+rail. One switch of each pair conducts for every code, so no node is left
+between off switches, and the ladder draws the same current at every code.
+All unit mirrors are 8 um long, because at 2 um the NMOS units in weak
+inversion ran 25 % above their diode.
+
+Block runs of the ladder alone at tt (vbuf 0.6 V, 2 uA into an nbias diode)
+gave these window half-widths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - WCODE
+     - Nominal
+     - Upper
+     - Lower
+   * - 0
+     - 2 mV
+     - 2.32 mV
+     - 2.61 mV
+   * - 7
+     - 16 mV
+     - 18.55 mV
+     - 20.72 mV
+   * - 15
+     - 32 mV
+     - 37.09 mV
+     - 41.15 mV
+
+In the first cut's ladder at code 7 (operating point of mismatch sample 1
+at tt) the lower string's tap sat 16.2 mV below vbuf and the upper string
+rose 2.49 mV a unit, about 19.9 mV over its eight. The common 16 % comes from the nbias copy XMN1, whose
+drain sits 0.47 V above its diode's. The lower string carries a second
+mirror.
+
+With this ladder the operating points of 8 of the 9 samples that had failed
+in the run of section 1.13 converged (the same decks with only the ladder
+changed); the one left (supply_step, tt, sample 22) names the isolation
+switch's middle node as singular first, beside the internal node of its
+50 kohm rppd.
+
+1.16 Running flags and the both-open release
+............................................
+
+The sequencer takes each core's running flag (ok) and opens a branch whose
+core is down while the other's runs, whatever the windows say; with both
+flags low both gates stay closed. If both gates stay open for 64 CLK
+cycles, a one-cycle release closes both except a dead branch, and the rules
+start again. A first form, which cleared the isolation flop's D input, did
+not close anything, because the asynchronous set of each branch stayed
+asserted while the other branch was open. A gate-level run of the
+synthesised netlist in Icarus (a scratch testbench, not part of the tree)
+then showed each rule: reclose 570 ns after re-entry, a dead core's branch
+open at once and reclosed 580 ns after its flag returned, both dead keeping
+both closed, the release between 3.9 and 4.1 us with both open, and, with
+B dead, A reopening after the release while its trip stayed high. The
+logic bench of a later issue takes over these cases.
+
+The skew bench holds each core down in turn from before reset to 7 us.
+At tt (signoff sim) the held branch was isolated after reset and the live
+one stayed connected for both branches, VOUT was 1.23 mV from the live
+branch at 6.9 us, and both gates ended closed with VOUT 0.72 mV from the
+branch mean. The held core took 5.6 us from the start of its release to be
+back within 1 %, against the 1 us that the plan asks of a restart.
+
+1.17 Buffer gain margin
+.......................
+
+The buffer loop had 7.7 dB of gain margin at every corner against the 10 dB
+that the review asks for (finding L6). The stability deck now breaks the
+buffer loop and, through the new pin cm, the inner loop at the Miller
+capacitor, counts every 0 dB crossing and takes the worst gain margin over
+every crossing of the negative real axis. The attempts below were block
+runs of the stability deck (signoff sim, schematic), each against the first
+cut's buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain margin tt, ss_cold, ff_hot
+     - Other figures
+     - Outcome
+   * - first cut (XM2 carries the pair's current only)
+     - 7.67, 7.71, 7.39 dB
+     - PM 68.5, 65.3, 66.9 deg; GBW 8.3, 7.5, 7.9 MHz
+     - the pole at cp sits about 1.45 times the GBW
+   * - 1: XM8 longer, 100 fF on x, wider cascodes, 2 uA sinks at cp and
+       cn (tt only)
+     - 6.1 to 9.8 dB
+     - sinks gave 9.8 dB at 7.0 MHz
+     - not kept
+   * - 2: sinks of about 6 uA into cp and cn, tail 8 uA, mirror 24u/3u
+       ng=4, XM15 40u/1u (about 34 uA)
+     - 11.55, 12.43, 10.53 dB, one crossing
+     - PM 58.5, 60.9, 55.2 deg; slew 2.8 V/us at ss_cold; offset 0.74 mV a
+       buffer over 25 samples
+     - met in block runs, reverted after the macro run below
+
+With attempt 2 in the macro (signoff run on a copy, 6 cores, 2026-12-24)
+the branch mismatch rose to 6.57 mV against 6, the ff_hot stability
+operating point failed, the skew rows failed at tt and ff_hot (VOUT 10 to
+20 mV from the branch mean at the end) and the buffer step run at tt
+stopped at 2.89 us. The buffer of the first cut is kept, with the Miller
+capacitor's plate on pin cm, and the gain margin rows stay listed.
+
+1.18 Strike bench with settled strikes
+......................................
+
+The strike bench now strikes vinit, pg, a1 and nbias of the struck branch,
+each raised then lowered, 9 us apart (benches/strike_rig.spice, sources
+from scripts/gen_strikes.py). Each strike is judged against VOUT just
+before it, must meet the struck gate closed and VOUT within 0.5 mV of the
+previous strike's level, and prints its peak, the time VOUT takes to come
+back within 1 mV, the time the core takes to come back within 1 % and
+whether its running flag fell. A run with an unsettled strike, or a core or
+VOUT that does not come back, prints no peak. The four nodes are not yet
+the sweep's worst: the sweep deck (strike_sweep) exists but was not run.
+
+At 4 us spacing (tt, signoff sim) VOUT was still 1.2 to 2.6 mV away at the
+next strike after a vinit strike, because vinit returns through R3 and its
+6 pF filter; at 9 us every strike at tt and ff_hot met a settled circuit,
+with VOUT back within 1 mV 3.7 to 5.5 us after a vinit strike.
+
+At ss_cold the operating point fell back to ngspice's transient operating
+point, which reported success but left the d_source clock unknown (every
+clock event read Uu in an event print), so no gate ever reclosed and the
+deck printed seven unsettled strikes. The same failure is possible in any
+deck whose operating point falls back to the transient method.
+
+1.19 Revised core in block runs
+...............................
+
+A revised bgr_core was built in block runs outside the macro (signoff sim
+of own core decks, schematic, 2026-12-24), as the first attempt at the
+branch mismatch margin (finding L3): Q1 of 128 Nx = 1 and Q2 of 128 Nx = 8
+units, mirrors 20u/13u, pair 48u/20u, load 20u/12u, R0 2 um wide, R1 to
+R3 1 um wide, core current 1.2 times the first cut's. Over 30 samples its
+buffered branch difference was 4.10 mV (npn 3.10, amplifier 1.40, mirrors
+1.07 mV). Core phase margin was 66.4, 60.0 and 58.0 deg, loop gain at
+10 kHz 32.2, 34.1 and 29.4 dB against the 40 dB aim, box TC 33.3, 25.8
+and 33.8 ppm/C, start-up settling 13.3, 17.6 and 13.3 us, and a stopped
+core's flag was back 0.24 to 0.27 us after release, with vinit back within
+1 % after 5.7 to 5.9 us. Its operating point at ss_cold needed nodesets in
+every deck and did not converge with a buffer attached, so it was not
+brought into the macro in this change.
+
+1.20 Drawn core
+...............
+
+layout/bgr_core.py draws bgr_core with the kit's PCells and no router
+(535 x 245 um). The npn array holds 128 Q1 units (Nx = 1) and 128 Q2 units
+(Nx = 8) in alternating columns, so both centroids fall on the array's
+centre, inside a ring of 180 dummy units tied to vss. R0 to R3 are
+interdigitated even counts of 0.5 um rppd stripes with dummies, the input
+pair is a cross-coupled quad, the mirror legs and loads are interdigitated
+with dummies, and ptap strips run under every third array row and beside
+the MOS rows. It was drawn and matched against a schematic with the first
+cut's sizes and the 128 + 128 array, without the estimated wire loads.
+
+Checks run on it (build/gds, 2026-12-24): the kit's KLayout DRC (main,
+maximal and antenna decks, no density) found no error; the own kit-rule
+check (scripts/kit_rules.py) finds every N+ area within 18.4 um of a tie
+against 20 um and the closest space beside a wide line 0.275 um on Metal1
+against 0.22 um; and signoff's LVS matched it against that schematic
+(292 devices, 6 ports), with the core output at 0.579, 0.587 and 0.573 V
+on the extracted netlist at tt, ss_cold and ff_hot.
+
+The tree's schematic still has the first cut's 32 + 256 array and now the
+running flag and its port ok, which the layout lacks, so in this tree LVS,
+extraction and the layout's row fail and stand in signoff/pending. The
+estimated wire loads were removed from the schematic, since the block is
+drawn. The extracted core is not yet in the full-circuit benches: its
+shorted dummy npn13G2 carry no current, where their self-heating gives NaN
+and the DC operating point fails, so the layout's own deck reads the core
+after a 40 us start-up transient instead.
+
+While writing the kit-rule check, the kit's deck was found not to flag two
+wide lines too close to each other (two 0.31 um Metal1 lines 0.21 um apart,
+two lines over 10 um wide 0.54 um apart): it checks each wide line against
+its own metal with shielding, so the line's own edge hides the neighbour.
+The own check runs without shielding and counts such a pair.
+
 2. Simulation rate
 ------------------
 

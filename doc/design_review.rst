@@ -148,3 +148,90 @@ the circuit as built.
      - strike and function benches, both signs
      - yes; the function run at tt detects in 27.7 ns (raised) and 35.1 ns
        (lowered); the strike runs stop before every node is struck
+
+3. Findings of the first cut's review
+-------------------------------------
+
+The first cut was read and rerun against the revised plan. Each finding is
+listed below with its failing case, the fix taken in this tree and the run
+that covers it. Figures name their run in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Full-circuit transients stop with NaN solutions at fast edges, and
+       run at 50 to 106 s of CPU per simulated us.
+     - blocks strike_peak, function, core_settle, skew rows
+     - sequencer as event-driven logic (d_cosim) with kit buffers as
+       transistors at its pins and a digital clock; the supply bench and
+       ``make function-transistor`` keep the transistor sequencer
+     - every bench; no full-circuit transient stopped in the runs of design
+       notes 1.13 and 2.4
+   * - L2
+     - Operating points fail for some mismatch samples.
+     - blocks branch_mismatch_sigma, false_isolations
+     - tap select by steered binary units, so no node lies between off
+       switches (design notes 1.14, 1.15)
+     - mismatch and supply_step benches; still failing samples are listed
+       in signoff/pending
+   * - L3
+     - Branch mismatch near 6 mV against 6 mV.
+     - blocks branch_mismatch_sigma
+     - not yet built: 128 + 128 npn array and larger amplifier and mirrors
+     - mismatch bench; listed in signoff/pending
+   * - L4
+     - Both gates open with both trips and diff high: no rule closes either.
+     - locks up the redundancy
+     - both gates close after 64 CLK cycles with both open, except a branch
+       whose core is not running
+     - gate-level Icarus run of the sequencer (design notes 1.16); no
+       mixed-mode case yet, listed in signoff/pending
+   * - L5, L9
+     - A stopped core is never isolated, and a cross-biased buffer makes a
+       symmetric state no window rule can break.
+     - blocks the dead-core case
+     - running flag ok from each core through kit buffers into the
+       sequencer; a branch whose core is down while the other runs opens at
+       once; both down keep both closed; no cross-biased buffer
+     - skew bench, each core held down in turn through reset (own rows
+       startup_skew_dead_isolated, startup_skew_live_connected and the
+       three end rows)
+   * - L6
+     - The buffer row reads phase margin only; 3.7 dB of gain margin and a
+       second crossing were possible.
+     - risks ringing and false trips
+     - cascode sinks in ugbuf, Miller capacitor brought out as pin cm and
+       probed
+     - own rows buffer_gain_margin, buffer_crossings, buffer_step_rise,
+       buffer_step_fall
+   * - L7, L11
+     - The strike bench hits three nodes 1.6 us apart and judges all
+       strikes against one level.
+     - the strike row does not measure what it claims
+     - every strike node in a sweep deck; the CI deck strikes vinit and
+       three more nodes, each from a settled circuit checked by the deck,
+       with its own level, return and restart times
+     - strike bench; the sweep (strike_sweep bench) is not yet recorded
+   * - L8
+     - No run with VDDA and VDDD apart.
+     - risks function at split supplies
+     - not yet run
+     - listed in signoff/pending
+   * - L10
+     - Four times the amplifier area puts a pole under the crossover and
+       slows the restart.
+     - risks core_loop_pm, psrr_10k, core_settle
+     - not yet built (see L3)
+     - listed in signoff/pending
+   * - L12
+     - CI on 2 cores over 120 minutes.
+     - fails CI's limit on 2 cores
+     - event-driven sequencer (L1)
+     - design notes 2.4; the 2-core time is listed in signoff/pending

@@ -11,33 +11,66 @@ module mocir_seq (
     input  logic lo_b,
     input  logic hi_d,
     input  logic lo_d,
+    input  logic ok_a,
+    input  logic ok_b,
     output logic iso_a,
     output logic iso_b
 );
 
     localparam logic [2:0] LAST_COUNT = 3'd6;
+    localparam logic [5:0] LAST_BOTH  = 6'd63;
 
     logic [1:0] trip;
     logic [1:0] iso;
+    logic [1:0] ok;
+    logic [1:0] dead;
     logic       diff;
+    logic       both_dead;
     logic       clock_enable;
     logic       gated_clk;
+    logic [5:0] both_count;
+    logic       release_both;
 
     assign trip  = {hi_b | lo_b, hi_a | lo_a};
     assign diff  = hi_d | lo_d;
+    assign ok    = {ok_b, ok_a};
     assign iso_a = iso[0];
     assign iso_b = iso[1];
 
+    // Running flags
+    // A core that is down while the other runs is isolated whatever the
+    // windows say, because its unbiased buffer follows VOUT and no window
+    // can see it. Both down is a start-up or brown-out: both stay closed.
+    assign dead      = ~ok & {ok[0], ok[1]};
+    assign both_dead = !ok_a & !ok_b;
+
     // Clock gate
-    // Opening needs no clock, so the counters only run while a gate is open
-    // or a trip is high.
-    assign clock_enable = (|iso) | (|trip);
+    // Opening needs no clock, so the counters only run while a gate is open,
+    // a trip is high or a release has to end.
+    assign clock_enable = (|iso) | (|trip) | release_both;
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK (gated_clk),
         .CLK  (clk),
         .GATE (clock_enable)
     );
+
+    // Both-open release
+    // With both gates open and both trips held high no window rule closes
+    // either, so on the 64th cycle with both open a one-cycle release
+    // closes both and the rules start again. A dead branch stays open.
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            both_count   <= '0;
+            release_both <= 1'b0;
+        end else begin
+            release_both <= iso[0] & iso[1] & (both_count == LAST_BOTH);
+            if (iso[0] & iso[1] & !release_both)
+                both_count <= both_count + 6'd1;
+            else
+                both_count <= '0;
+        end
+    end
 
     for (genvar x = 0; x < 2; x++) begin : branch
         localparam int Y = 1 - x;
@@ -51,17 +84,22 @@ module mocir_seq (
         logic       reclose;
 
         // Asynchronous open and close
-        // close_now covers reset, the other branch tripping with diff while
-        // this one is back inside its window, and both trips without diff
-        // (both branches agree, so VOUT is the one that is off).
+        // close_now covers reset, both cores down, the both-open release, the
+        // other branch tripping with diff while this one is back inside its
+        // window, and both trips without diff (both branches agree, so VOUT
+        // is the one that is off). Only reset closes a dead branch.
         assign close_now = !rst_n
-                         | (trip[Y] & diff & !trip[x])
-                         | (trip[x] & trip[Y] & !diff);
-        assign open_now  = trip[x] & diff & (!trip[Y] | iso[Y]) & !close_now;
+                         | both_dead
+                         | (!dead[x] & release_both)
+                         | (!dead[x] & trip[Y] & diff & !trip[x])
+                         | (!dead[x] & trip[x] & trip[Y] & !diff);
+        assign open_now  = (dead[x] | (trip[x] & diff & (!trip[Y] | iso[Y])))
+                         & !close_now;
 
         // Re-entry synchroniser
-        // Every trip pulse clears it at once; release is synchronous.
-        assign arm_n = rst_n & !trip[x];
+        // Every trip pulse, and a dead core, clears it at once; release is
+        // synchronous.
+        assign arm_n = rst_n & !trip[x] & !dead[x];
 
         always_ff @(posedge gated_clk or negedge arm_n) begin
             if (!arm_n) begin

@@ -24,32 +24,33 @@ branches (a supply step, start-up) isolates nothing.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the
-signoff run of the tree of the commit that brought this table, made on a
-copy of it on 4 cores on 2026-12-24. The sequencer runs as event-driven
-logic in every full-circuit bench but the supply bench, and every transient
-of that run reached its end. "no op" counts the samples whose operating
-point failed, from which signoff takes no value (design notes, 1.14).
+Every figure below is from the schematic, from the signoff run of the tree
+of the commit that brought this table, made on a copy of it on 8 cores on
+2026-12-24 (buffer_step from signoff sim runs of the same tree). The
+sequencer runs as event-driven logic in every full-circuit bench but the
+supply bench. "no op" counts the runs whose operating point failed, from
+which signoff takes no value (design notes, 1.14). Where a cell is blank
+the run gave a value between the two corners shown, not copied here.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, strike to isolation | at most 50 ns | 34.8 ns | | | met |
-| function, strike to isolation | at most 50 ns | 34.8 ns | 40.3 ns | 33.2 ns | met |
-| strike_peak, 200 fC | at most 10 mV | 1.58 mV | no figure (deck measure) | 1.18 mV | pending |
-| tc_box | at most 50 ppm/C | 14.5 | 27.5 | | met |
-| branch_mismatch_sigma, 30 samples | at most 6 mV | no value: 1 of 30 no op (5.78 mV over the other 29) | | | pending |
-| false_isolations, 30 samples a corner | 0 | 0 in 29 runs, 1 no op | 0 in 27, 3 no op | 0 in 26, 4 no op | pending |
-| psrr_10k | at least 40 dB | 58.2 dB | 44.3 dB | | met |
-| core_settle | at most 20 us | 9.38 us | 14.27 us | | met |
-| supply_current | at most 250 uA | 151.4 uA | | | met |
-| core_loop_pm | at least 45 deg | 59.3 | | 50.9 | met |
-| buffer_loop_pm | at least 45 deg | 68.5 | 65.3 | | met |
-| startup_skew_gates, _vout, _cores (own rows) | 2 closed, 2 mV, 16 mV | 2 closed | worst 0.89 mV, 0.87 mV | | met |
-| strike_1pc_peak (stretch) | at most 20 mV | 0.52 mV | 1.38 mV | 0.69 mV | printed |
+| function_tt, strike to isolation | at most 50 ns | 32.1 ns | | | met |
+| function, strike to isolation | at most 50 ns | | 38.2 ns | 30.1 ns | met |
+| strike_peak, 200 fC, four nodes, both signs | at most 10 mV | | 2.08 mV (worst) | | met |
+| tc_box | at most 50 ppm/C | 14.4 | no op | 19.8 | pending |
+| branch_mismatch_sigma, 30 samples | at most 6 mV | no value: 1 of 30 no op | | | pending |
+| false_isolations, 90 samples | 0 | 7 no op, none in the others | | | pending |
+| psrr_10k | at least 40 dB | 57.9 dB | no op | 55.6 dB | pending |
+| core_settle | at most 20 us | 9.31 us | 14.21 us | | met |
+| supply_current | at most 250 uA | 167.6 uA | | | met |
+| core_loop_pm | at least 45 deg | 59.5 | | 51.1 | met |
+| buffer_loop_pm | at least 45 deg | 68.9 | 65.5 | | met |
+| buffer_gain_margin (own) | at least 10 dB | | | 7.07 dB (worst) | pending |
+| buffer_crossings, buffer_step_rise and _fall (own) | 1, 1, 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met |
+| startup_skew rows (own), each core held down in turn | isolated, connected, 2 closed, 2 mV, 16 mV | met | met | met | met |
+| strike_1pc_peak (stretch) | at most 20 mV | 4.6 to 5.7 mV over tt and ff_hot | 6 unsettled strikes | | printed |
+| bgr_core drawn: DRC, own kit rules, LVS | 0, 0, match | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; no match (array and ok port differ) | | | pending |
 | model, logic and flow rows | | | | | not built |
-
-Blank cells lie between the least and the worst corner that signoff's table
-names and were not copied here.
 
 ## Commands
 
@@ -70,27 +71,31 @@ is a record outside CI:
 
     make function-transistor
 
-The whole signoff run took 73 minutes of CPU (19 minutes on 4 cores) with
-the event-driven sequencer; CI on 2 cores was not measured again (design
-notes, section 2.4; listed in signoff/pending).
+The whole signoff run of this tree took 26 minutes on 8 cores; CI on
+2 cores was not measured for it (design notes, section 2.4; listed in
+signoff/pending). The drawn core and its own kit-rule check build with
+
+    make layout
+
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, beside ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Python 3 and the IHP
-SG13G2 PDK under `$PDK_ROOT`. signoff's last line is the verdict, and only
+SG13G2 PDK under `$PDK_ROOT`, and KLayout for the drawn core. signoff's last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending with its reason; the first cut ends at SIGNOFF OPEN.
-CI installs pytest from PyPI for the unit tests.
+CI installs pytest and klayout from PyPI for the unit tests and the own kit-rule check.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per leaf block, the branch and top levels, and the generated npn array |
+| layout/ | the klayout.db script that draws bgr_core and a picture of the result |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice testbenches, one per signoff bench, and the rig they share |
-| scripts/ | synthesis script, netlist writer and npn array generator |
+| scripts/ | synthesis script, netlist writers, cell-model and clock writers for the event-driven sequencer, strike source writer, own kit-rule check |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | doc/ | design review table and design notes (the datasheet is not written yet) |
 | tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
