@@ -64,7 +64,8 @@ qarray:
 	$(PYTHON) scripts/gen_qarray.py -o cells/bgr_qarray.spice
 
 # Tests
-# The unit tests cover the project's own scripts; signoff judges the circuit.
+# The unit tests cover the project's own scripts; signoff judges the circuit
+# (mocir.toml) and the drawn core (bgr_core.toml).
 test: unit signoff
 
 unit:
@@ -72,6 +73,7 @@ unit:
 
 signoff: all
 	signoff run signoff/mocir.toml
+	signoff run signoff/bgr_core.toml
 
 # Main job: the whole circuit at tt through a strike on branch A
 strike: all

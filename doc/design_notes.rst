@@ -875,10 +875,62 @@ The rates include each run's operating point. The function deck keeps its
 0.5 ns step cap and trtol 7, so it runs at twice the strike deck's rate.
 The CI time on 2 cores was not measured for this change.
 
+2.5 Settled strikes
+...................
+
+The signoff run of the tree with the settled strike bench (section 1.18;
+a copy on 8 cores, 2026-12-24) took 26 minutes of wall time and about 196
+minutes of CPU, most of it in the strike bench. The table below gives each
+bench's share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - No operating point
+     - Mean run
+     - Sum
+   * - strike (72.5 us each)
+     - 12
+     - 0
+     - 686 s
+     - 137.2 min
+   * - supply_step
+     - 90
+     - 7
+     - 11 s
+     - 16.6 min
+   * - skew (14 us each)
+     - 6
+     - 0
+     - 138 s
+     - 13.8 min
+   * - startup
+     - 3
+     - 0
+     - 220 s
+     - 11.0 min
+   * - function
+     - 3
+     - 0
+     - 89 s
+     - 4.4 min
+   * - buffer_step, supply, mismatch, tc, psrr, stability
+     - 43
+     - 3
+     -
+     - 13.2 min
+
+Two at a time on 2 cores this is about 100 minutes, close to CI's 120, and
+the strike bench's 9 us spacing is what costs it. The 2-core time was not
+measured.
+
 3. Seen and left alone
 ----------------------
 
-These were seen while building the first cut and are not fixed in it:
+These were seen while building the first cut and the changes after it, and
+are not fixed:
 
 - A stopped core's buffer loses its bias with the core and pulls VOUT by up
   to about 5 mV without tripping a window (section 1.8). A buffer biased from
@@ -891,11 +943,20 @@ These were seen while building the first cut and are not fixed in it:
   by 6 mV (section 1.11).
 - The unselected nodes of the tap ladder's steering tree float between off
   switches, and the PSP noise nodes of those switches show as singular in
-  the operating point.
+  the operating point. The tree was replaced later (section 1.15).
 - In block runs of an earlier session ugbuf reached about 9.3 MHz of GBW
   against the 10 MHz aim and about 3.7 dB of gain margin; its settling was
   not worked on.
 - The 6 pF filter on each core output gives a microsecond tail after a
   strike on that node (in the function run at tt, re-entry 0.7 us after the
   raising strike).
+- The kit's DRC deck does not flag two wide lines too close to each other
+  (section 1.20); the own kit-rule check does.
+- The tap ladder's windows run 16 % (upper) and 30 % (lower) above their
+  nominal 2 mV steps in block runs (section 1.15), from the nbias copy's
+  drain voltage; nothing was trimmed.
+- The 1 pC strikes at ss_cold left six strikes unsettled 9 us apart (a
+  stretch row, which gates nothing).
+- A failed operating point that falls back to ngspice's transient method
+  leaves the d_source clock unknown (section 1.18).
 
