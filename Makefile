@@ -9,7 +9,7 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells layout qarray test unit signoff strike function-transistor clean
+.PHONY: all seq logic cells layout qarray test unit signoff strike function-transistor window-codes strike-sweep clean
 
 all: seq logic cells layout
 
@@ -92,6 +92,41 @@ function-transistor: all
 	grep -q function_transistor $(RECORDS)/mocir_transistor.toml
 	signoff sim $(RECORDS)/mocir_transistor.toml function --corner tt
 	signoff sim $(RECORDS)/mocir_transistor.toml function --corner ss_cold
+
+# Record: the function deck at every window code
+# The code pins' fixed ties give way to benches/window_code.spice, and the
+# run sweeps window_code over all 16 codes at tt and ss_cold.
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+window-codes: all
+	mkdir -p $(RECORDS)
+	sed -e '/^Rw[0-3] /d' -e 's#^\* Window code 7 (16 mV)#.include $$ROOT/benches/window_code.spice#' \
+	    benches/rig_macro.spice > $(RECORDS)/rig_macro_code.spice
+	sed 's#benches/rig_macro.spice#$(RECORDS)/rig_macro_code.spice#' benches/rig.spice > $(RECORDS)/rig_code.spice
+	sed 's#benches/rig.spice#$(RECORDS)/rig_code.spice#' benches/function.sp > $(RECORDS)/function_code.sp
+	sed 's#"benches/function.sp"#"$(RECORDS)/function_code.sp"#' signoff/mocir.toml > $(RECORDS)/mocir_code.toml
+	grep -q window_code.spice $(RECORDS)/rig_macro_code.spice
+	! grep -q '^Rw' $(RECORDS)/rig_macro_code.spice
+	grep -q rig_code $(RECORDS)/function_code.sp
+	grep -q function_code $(RECORDS)/mocir_code.toml
+	signoff sim $(RECORDS)/mocir_code.toml function --corner tt,ss_cold --at window_code=$(CODES) \
+	    --out $(RECORDS)/window_codes > $(RECORDS)/window_codes.txt; \
+	    status=$$?; cat $(RECORDS)/window_codes.txt; exit $$status
+
+# Record: the strike sweep
+# Each run strikes one node of one branch's core or buffer with 200 fC,
+# raised then lowered; strike_node follows the order of
+# scripts/gen_strikes.py.
+NODES          := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14
+SWEEP_CORNERS  ?= tt,ss_cold,ff_hot
+SWEEP_BRANCHES ?= 1,2
+
+strike-sweep: all
+	mkdir -p $(RECORDS)
+	signoff sim signoff/mocir.toml strike_sweep --corner $(SWEEP_CORNERS) --at strike_node=$(NODES) \
+	    --at strike_branch=$(SWEEP_BRANCHES) --at strike_fc=200 \
+	    --out $(RECORDS)/strike_sweep > $(RECORDS)/strike_sweep.txt; \
+	    status=$$?; cat $(RECORDS)/strike_sweep.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

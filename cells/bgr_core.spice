@@ -118,4 +118,14 @@ XMO1N ok_b run  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=
 XMO2P ok   ok_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u ; as XMO1P
 XMO2N ok   ok_b vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; drives about 10 fF of buffer gate and wire
 
+* ------------------------------------------------------------------------------
+* Operating-point start
+* ------------------------------------------------------------------------------
+* Nodesets at the running core's levels at tt. They start the simulator's
+* Newton iteration in the running state and are released before it
+* converges, so the operating point found is the circuit's own. From the
+* all-zero start the full-circuit operating points failed at random
+* (design notes 1.21).
+.nodeset v(vinit)=0.6 v(leg1)=0.59 v(leg2)=0.59 v(q2)=0.53 v(pg)=0.65 v(a1)=0.77 v(load)=0.78 v(tail)=0.39
+
 .ends bgr_core

@@ -390,7 +390,9 @@ change, which is why no option was kept:
      - failed
 
 The fix that this points to is in the circuit: a tap select that leaves no
-node between off switches, and a start with current in the npn units.
+node between off switches, and a start with current in the npn units. The
+tap select was changed (section 1.15); the start with current in the npn
+units came as nodesets of the core's running levels (section 1.21).
 
 1.15 Tap select without a switch tree
 .....................................
@@ -582,6 +584,153 @@ wide lines too close to each other (two 0.31 um Metal1 lines 0.21 um apart,
 two lines over 10 um wide 0.54 um apart): it checks each wide line against
 its own metal with shielding, so the line's own edge hides the neighbour.
 The own check runs without shielding and counts such a pair.
+
+1.21 Operating points from a running start
+..........................................
+
+At the commit before this change 10 of the 159 runs of a signoff run had
+no operating point (tc and psrr at ss_cold, mismatch sample 16 and 7 of 90
+supply_step samples; CI run of that commit). When gmin and source stepping
+fail, ngspice names the first npn13G2 unit (xq1_0) as the device in
+trouble. Block runs of the core (plain ngspice, 2026-12-24) showed that this
+names the device but not a cause: with the kit's VBIC npn swapped for a
+plain Gummel-Poon npn, or for a VBIC model card holding the kit's own
+parameters, the same operating point converged, while the kit's subcircuit
+copied unchanged failed, so the outcome followed the Newton path rather
+than a parameter. The nodes reported singular on the way are the PSP noise
+nodes of off MOS devices (the kit's PSP model adds no gmin there), inner
+nodes of rppd units and, with both gates open, VOUT between the two
+transmission gates.
+
+The table below gives the trials, each counted over the decks of the same
+159 runs (the decks that a signoff run writes, with the operating point
+alone where the deck is a transient, ac or dc run; the tc decks whole).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Runs with no operating point (of 159)
+     - Run
+   * - none (commit before this change)
+     - 10: tc and psrr at ss_cold, mismatch 16, supply_step 7
+     - CI run of that commit
+   * - npn13G2 self-heating off (selft=0)
+     - 10: stability and psrr at ff_hot, mismatch 10 (ngspice still in its
+       transient fallback after 30 minutes), supply_step 7; tc met at all
+       three corners
+     - signoff run on a copy, 8 cores, 2026-12-24
+   * - selft=0 and nodesets of the core's running levels (vinit, leg1,
+       leg2, q2, pg, a1, load, tail)
+     - 6, all supply_step (tt 25, ss_cold 2, 7, 25, 28, ff_hot 15)
+     - operating points of those decks, ngspice 45, 2026-12-25
+   * - the same, signoff run of the tree of this change
+     - 4, all supply_step (tt 25, ss_cold 2, 7, 28), and ss_cold 25
+       converged only through the transient fallback; tc_box, psrr_10k and
+       branch_mismatch_sigma now take a value at every corner and sample
+     - signoff run on a copy, 8 cores, 2026-12-25
+   * - as above, with nodesets of the buffer's inner nodes as well
+     - 10, all supply_step, and 9 more that converged only through the
+       transient fallback (function, skew and strike at ff_hot)
+     - as above
+   * - the same nodesets with the array's self-heating on
+     - 26 (mismatch 8, psrr at ff_hot, stability at ss_cold, supply_step
+       16), and tc at ff_hot reached a wrong state through the transient
+       fallback (box TC 101 ppm/C)
+     - as above
+   * - optran 0 0 0 1n 20u 0 (transient start, 1 ns steps, 20 us)
+     - converged on every failing case tried, at 2 to 3 minutes each, and
+       2.4 mV off when run for less than 20 us; ngspice's default 100 ns
+       step failed
+     - block runs, 2026-12-24
+
+The nodesets only start the Newton iteration at the running state and are
+released before it converges, so the operating point found is the
+circuit's own. They are kept in bgr_core, with selft=0 on the array units:
+a unit carries about 50 nA at 0.7 V and heats by under 1 mK, and its
+thermal node gave NaN at the all-zero start (section 1.14). The supply_step
+samples that still fail differ from the mismatch decks of the same seeds
+only in the reset source's 50 ohm and the supplies' ramp sources, which
+leave the operating point the same, so their failures still follow the
+Newton path. The nodesets give the core's levels at tt; at ff_hot
+pg sits at 0.84 V and leg1 lower, and the iteration still found them.
+
+A DC temperature sweep from -40 C upwards lost a running core's state in
+block runs of a revised core (core alone), while the sweep from 125 C
+downwards held it; the tc deck's sweep from -40 C held the state at every
+corner in the runs of this change.
+
+1.22 Revised core in the macro
+..............................
+
+Two revised cores were tried in the full circuit (signoff sim of each
+bench on a copy of the tree, npn units with selft=0, without the nodesets
+of section 1.21, 2026-12-24). Neither was kept; the macro keeps the first
+cut's core, and the drawn core (section 1.20) still differs from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Figures in the macro
+     - Outcome
+   * - revised core of section 1.19 (128 + 128 array, larger pair and
+       mirrors, a ratioed start-up gate on vinit)
+     - function at tt 25.6 ns; core phase margin 66.1 deg at tt; buffer
+       gain margin 7.3 and 7.0 dB at tt and ff_hot; psrr 58.4 and
+       41.4 dB at tt and ff_hot; tc 31.8 ppm/C at ff_hot; tc at tt and
+       every operating point at ss_cold failed; mismatch 27 of 30
+       converged, sigma 3.75 mV
+     - rejected: a DC temperature sweep at ss shows a second state, in
+       which the start-up gate (trip about 0.43 V on vinit) turns on with
+       rising temperature and pulls vinit from 0.605 V at -40 C to 0.368 V
+       at 125 C
+   * - first cut's devices with the 128 + 128 array, R1 and R2 600 um,
+       R3 345 um (box TC of the core alone 25.5, 28.7 and 28.9 ppm/C;
+       vinit 0.599 V at tt)
+     - tc 27.4 and 31.1 ppm/C at tt and ff_hot (sweep from 125 C down,
+       rshunt 1e12); psrr 59.6 and 54.1 dB; core phase margin 56.8 and
+       48.3 deg; buffer gain margin 7.41 and 7.08 dB; function at tt
+       32.4 ns; every operating point at ss_cold failed and 6 of 30
+       mismatch samples failed
+     - not kept while its operating points fail
+   * - the same core with nodesets at its own levels (leg1 and leg2
+       0.55 V, q2 0.49 V, tail 0.36 V; vinit, pg, a1 and load as in section
+       1.21)
+     - operating points of 52 of the 159 decks of section 1.21: 9 failed
+       (buffer_step at all three corners, 5 mismatch samples, stability at
+       ss_cold) and 8 converged only through the transient fallback; the
+       first cut's core with its nodesets had none of either on the same
+       decks
+     - not kept; the rest of the decks were not run
+
+1.23 Both gates open in mixed mode
+..................................
+
+The 64-cycle release of section 1.16 now has a mixed-mode case
+(benches/both_open.sp, rows both_open_reached, both_open_release and
+both_open_closed at tt). 0.3 uA pushed into R3 moves a core output by about
+55 mV; A is pushed up from 1 us and B down from 1.5 us, so A opens at once
+and B opens while A is open, both trips and diff stay high, and no window
+rule closes either gate. Both pushes hold until 7.5 us. In the signoff run
+of this change (a copy, 8 cores, 2026-12-25) both gates were open together,
+both closed 63.9 CLK cycles after B opened and stayed closed while the
+pushes held, and VOUT ended 1.78 mV from the branch mean in the first run of
+the deck (signoff sim at tt, 2026-12-24).
+
+1.24 Planted circuit fault
+..........................
+
+The first planted circuit fault (tests/cases/faults/ugbuf_miller_typo.patch,
+a [[fault]] entry guarding buffer_loop_pm) types the buffer's Miller
+capacitor as 2.9 um square instead of 29 um, about 13 fF instead of
+1.3 pF, with the line's comment left as it was. In the signoff run of the
+tree with the self-heating change alone (section 1.21, second row) signoff
+refused the entry, because buffer_loop_pm had no value at ff_hot without
+the fault, so the fault could catch nothing. With the nodesets the row
+holds at every corner, and the patched copy failed it with a buffer phase
+margin of -49.0 to -66.2 deg over the three corners (signoff run of this
+change, faults group, 24 s).
 
 2. Simulation rate
 ------------------
@@ -926,6 +1075,63 @@ Two at a time on 2 cores this is about 100 minutes, close to CI's 120, and
 the strike bench's 9 us spacing is what costs it. The 2-core time was not
 measured.
 
+2.6 Running start
+.................
+
+The signoff run of the tree with the nodesets of section 1.21 (a copy on
+8 cores, 2026-12-25) took 38 minutes of wall time and 211 minutes of CPU;
+for most of it four to six operating-point runs of section 1.21 shared the
+8 cores, so each run's time below is longer than it would be alone. The
+table below gives each bench's share, from the start and end times of each
+run's files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - No operating point
+     - Mean run
+     - Sum
+   * - strike (72.5 us each)
+     - 12
+     - 0
+     - 899 s
+     - 179 min
+   * - supply_step
+     - 90
+     - 4
+     - 18 s
+     - 27 min
+   * - startup
+     - 3
+     - 0
+     - 422 s
+     - 21 min
+   * - skew
+     - 6
+     - 0
+     - 203 s
+     - 20 min
+   * - function
+     - 3
+     - 0
+     - 160 s
+     - 8 min
+   * - supply (kit-transistor sequencer)
+     - 1
+     - 0
+     - 366 s
+     - 6 min
+   * - buffer_step, both_open, mismatch, tc, psrr, stability
+     - 43
+     - 0
+     -
+     - 11 min
+
+The strike bench is two thirds of the CPU, and its longest runs set the
+wall time on 8 cores. The 2-core time was not measured for this tree.
+
 3. Seen and left alone
 ----------------------
 
@@ -941,6 +1147,13 @@ are not fixed:
   (section 1.10).
 - The cores' operating point at ss_cold, where two converged runs differed
   by 6 mV (section 1.11).
+- Four supply_step samples still find no operating point with the nodesets
+  of section 1.21, and one more finds it only through ngspice's transient
+  fallback; their decks differ from converging ones only in sources that
+  leave the operating point the same.
+- The first cut's core with the 128 + 128 array, which the drawn core
+  holds, finds no operating point in many decks even with nodesets at its
+  own levels (section 1.22); why its Newton path differs was not found.
 - The unselected nodes of the tap ladder's steering tree float between off
   switches, and the PSP noise nodes of those switches show as singular in
   the operating point. The tree was replaced later (section 1.15).
@@ -957,6 +1170,9 @@ are not fixed:
   drain voltage; nothing was trimmed.
 - The 1 pC strikes at ss_cold left six strikes unsettled 9 us apart (a
   stretch row, which gates nothing).
+- In the signoff run of section 2.6 the 1 pC strike run at tt on branch A
+  stopped at 9.51 us, just after its second strike, with ngspice naming
+  node wcode0 (a stretch row; the cause was not looked for).
 - A failed operating point that falls back to ngspice's transient method
   leaves the d_source clock unknown (section 1.18).
 

@@ -178,21 +178,27 @@ that covers it. Figures name their run in the design notes.
      - Operating points fail for some mismatch samples.
      - blocks branch_mismatch_sigma, false_isolations
      - tap select by steered binary units, so no node lies between off
-       switches (design notes 1.14, 1.15)
-     - mismatch and supply_step benches; still failing samples are listed
-       in signoff/pending
+       switches (design notes 1.14, 1.15); npn array without self-heating
+       and nodesets of the core's running levels (design notes 1.21)
+     - mismatch and supply_step benches: all 30 mismatch samples converge;
+       4 of 90 supply_step samples still fail and are listed in
+       signoff/pending
    * - L3
      - Branch mismatch near 6 mV against 6 mV.
      - blocks branch_mismatch_sigma
      - not yet built: 128 + 128 npn array and larger amplifier and mirrors
-     - mismatch bench; listed in signoff/pending
+       (two revised cores failed operating points in the macro, design
+       notes 1.22)
+     - mismatch bench: 5.42 mV over 30 samples with the first cut's core,
+       within the 6 mV limit; the revision stays listed in signoff/pending
    * - L4
      - Both gates open with both trips and diff high: no rule closes either.
      - locks up the redundancy
      - both gates close after 64 CLK cycles with both open, except a branch
        whose core is not running
-     - gate-level Icarus run of the sequencer (design notes 1.16); no
-       mixed-mode case yet, listed in signoff/pending
+     - gate-level Icarus run of the sequencer (design notes 1.16) and the
+       mixed-mode both_open bench at tt: both closed 63.9 cycles after both
+       opened (design notes 1.23)
    * - L5, L9
      - A stopped core is never isolated, and a cross-biased buffer makes a
        symmetric state no window rule can break.

@@ -26,31 +26,37 @@ branches (a supply step, start-up) isolates nothing.
 
 Every figure below is from the schematic, from the signoff run of the tree
 of the commit that brought this table, made on a copy of it on 8 cores on
-2026-12-24 (buffer_step from signoff sim runs of the same tree). The
-sequencer runs as event-driven logic in every full-circuit bench but the
-supply bench. "no op" counts the runs whose operating point failed, from
-which signoff takes no value (design notes, 1.14). Where a cell is blank
-the run gave a value between the two corners shown, not copied here.
+2026-12-25 (buffer_step from signoff sim runs of an earlier tree with the
+same buffer). The sequencer runs as event-driven logic in every
+full-circuit bench but the supply bench. "no op" counts the runs whose
+operating point failed, from which signoff takes no value (design notes,
+1.21). Where a cell is blank the run gave a value between the two corners
+shown, not copied here.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt, strike to isolation | at most 50 ns | 32.1 ns | | | met |
 | function, strike to isolation | at most 50 ns | | 38.2 ns | 30.1 ns | met |
-| strike_peak, 200 fC, four nodes, both signs | at most 10 mV | | 2.08 mV (worst) | | met |
-| tc_box | at most 50 ppm/C | 14.4 | no op | 19.8 | pending |
-| branch_mismatch_sigma, 30 samples | at most 6 mV | no value: 1 of 30 no op | | | pending |
-| false_isolations, 90 samples | 0 | 7 no op, none in the others | | | pending |
-| psrr_10k | at least 40 dB | 57.9 dB | no op | 55.6 dB | pending |
-| core_settle | at most 20 us | 9.31 us | 14.21 us | | met |
+| strike_peak, 200 fC, four nodes, both signs | at most 10 mV | 1.90 mV (best) | 2.08 mV (worst) | | met |
+| tc_box | at most 50 ppm/C | 14.4 | 26.9 | 19.5 | met |
+| branch_mismatch_sigma, 30 samples | at most 6 mV | 5.42 mV | | | met |
+| false_isolations, 90 samples | 0 | 1 no op | 3 no op | none | pending |
+| psrr_10k | at least 40 dB | 57.9 dB | 44.2 dB | 55.6 dB | met |
+| core_settle | at most 20 us | 9.74 us | 14.20 us | 11.69 us | met |
 | supply_current | at most 250 uA | 167.6 uA | | | met |
-| core_loop_pm | at least 45 deg | 59.5 | | 51.1 | met |
-| buffer_loop_pm | at least 45 deg | 68.9 | 65.5 | | met |
-| buffer_gain_margin (own) | at least 10 dB | | | 7.07 dB (worst) | pending |
+| core_loop_pm | at least 45 deg | 59.5 | 58.5 | 51.1 | met |
+| buffer_loop_pm | at least 45 deg | 68.9 | 65.5 | 67.4 | met |
+| buffer_gain_margin (own) | at least 10 dB | 7.39 dB | 7.51 dB | 7.07 dB | pending |
 | buffer_crossings, buffer_step_rise and _fall (own) | 1, 1, 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met |
 | startup_skew rows (own), each core held down in turn | isolated, connected, 2 closed, 2 mV, 16 mV | met | met | met | met |
-| strike_1pc_peak (stretch) | at most 20 mV | 4.6 to 5.7 mV over tt and ff_hot | 6 unsettled strikes | | printed |
+| both_open rows (own), release after 64 cycles | both open, 63 to 66 cycles, 2 closed | 1, 63.9, 2 | | | met |
+| strike_1pc_peak (stretch) | at most 20 mV | 5.06 mV (B); A stopped at 9.51 us | strikes unsettled | 5.30, 5.75 mV | printed |
+| psrr_10k_stretch (stretch) | at least 50 dB | 57.9 dB | 44.2 dB | 55.6 dB | printed |
 | bgr_core drawn: DRC, own kit rules, LVS | 0, 0, match | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; no match (array and ok port differ) | | | pending |
 | model, logic and flow rows | | | | | not built |
+
+In the false_isolations row the samples that converged (29 at tt, 27 at
+ss_cold, 30 at ff_hot) show no false isolation.
 
 ## Commands
 
@@ -71,9 +77,16 @@ is a record outside CI:
 
     make function-transistor
 
-The whole signoff run of this tree took 26 minutes on 8 cores; CI on
-2 cores was not measured for it (design notes, section 2.4; listed in
-signoff/pending). The drawn core and its own kit-rule check build with
+Two more records run outside CI: the function deck at every window code at
+tt and ss_cold, and the strike sweep of every core and buffer node, both
+signs, both branches, at every corner (about 6 hours of CPU):
+
+    make window-codes
+    make strike-sweep
+
+The whole signoff run of this tree took 38 minutes on 8 cores, with other
+runs sharing the cores; CI on 2 cores was not measured for it (design
+notes, section 2.6; listed in signoff/pending). The drawn core and its own kit-rule check build with
 
     make layout
 
