@@ -42,14 +42,15 @@ $(BUILD)/rtl/clock_16m.txt: scripts/gen_clock.py
 	$(PYTHON) scripts/gen_clock.py --length-us 100 -o $@
 
 # Drawn bandgap core
-# The script also redraws the committed picture, layout/bgr_core.png.
+# The script also redraws the committed picture, layout/bgr_core.png. The
+# own kit-rule check runs on every make, and fails it on a violation.
 layout: $(BUILD)/gds/bgr_core.gds
+	$(PYTHON) scripts/kit_rules.py $< bgr_core
 
 $(BUILD)/gds/bgr_core.gds: layout/bgr_core.py
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bgr_core.py
 	test -s $@
-	$(PYTHON) scripts/kit_rules.py $@ bgr_core
 
 # Generated npn array and strike sources
 # The committed netlists must equal what their generators write now.

@@ -732,6 +732,19 @@ holds at every corner, and the patched copy failed it with a buffer phase
 margin of -49.0 to -66.2 deg over the three corners (signoff run of this
 change, faults group, 24 s).
 
+1.25 Planted layout fault
+.........................
+
+The planted layout fault (tests/cases/faults/array_ties_sparse.patch, a
+[[fault]] entry of the drawn core's configuration) spaces the npn array's
+tie strips every eighth row instead of every third. The kit's KLayout deck
+passed the patched drawing (signoff run of the drawn core's drc group on a
+patched copy, 2026-12-25), so the entry runs the own kit-rule check, which
+make layout now runs on every make: on the patched copy it found 72 places
+beyond the LU.b reach, the worst N+ area 26.5 um from a tie against 20 um,
+and printed its new failure line on stderr (signoff run of the faults group
+on a copy, 5 s). Every sixth row would still have passed, at 19.4 um.
+
 2. Simulation rate
 ------------------
 

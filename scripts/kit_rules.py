@@ -237,6 +237,10 @@ def main(argv=None):
 
     print(f"lub_violations = {lub_count}    {lub_note}")
     print(f"wide_space_violations = {wide_count}    {wide_note}")
+    if lub_count:
+        print(f"kit_rules: LU.b not met at {lub_count} places", file=sys.stderr)
+    if wide_count:
+        print(f"kit_rules: wide-metal spacing not met at {wide_count} places", file=sys.stderr)
     return EXIT_VIOLATION if lub_count or wide_count else EXIT_CLEAN
 
 

@@ -299,6 +299,7 @@ def test_command_line_exit_code(tmp_path, extra, expected):
                           capture_output=True, text=True)
     assert done.returncode == expected
     assert parse(done.stdout.splitlines())["wide_space_violations"] == expected
+    assert ("wide-metal spacing not met" in done.stderr) == bool(expected)
 
 
 def test_command_line_missing_file(tmp_path):
