@@ -9,7 +9,7 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells layout qarray test unit signoff strike function-transistor window-codes strike-sweep clean
+.PHONY: all seq logic cells layout qarray test unit signoff strike function-transistor window-codes strike-sweep supply-step-branch clean
 
 all: seq logic cells layout
 
@@ -128,6 +128,15 @@ strike-sweep: all
 	    --at strike_branch=$(SWEEP_BRANCHES) --at strike_fc=200 \
 	    --out $(RECORDS)/strike_sweep > $(RECORDS)/strike_sweep.txt; \
 	    status=$$?; cat $(RECORDS)/strike_sweep.txt; exit $$status
+
+# Record: one branch through the supply step
+# The core's and buffer's largest step per edge, one branch and no
+# sequencer, at every corner.
+supply-step-branch: all
+	mkdir -p $(RECORDS)
+	signoff sim signoff/mocir.toml supply_step_branch --corner tt,ss_cold,ff_hot \
+	    --out $(RECORDS)/supply_step_branch > $(RECORDS)/supply_step_branch.txt; \
+	    status=$$?; cat $(RECORDS)/supply_step_branch.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -745,6 +745,40 @@ beyond the LU.b reach, the worst N+ area 26.5 um from a tie against 20 um,
 and printed its new failure line on stderr (signoff run of the faults group
 on a copy, 5 s). Every sixth row would still have passed, at 19.4 um.
 
+1.26 One branch through the supply step
+.......................................
+
+The make target supply-step-branch runs one branch with its gate closed
+into the hold capacitor, with no sequencer and no second branch, through
+the supply_step deck's edges (benches/supply_step_branch.sp), and prints
+for each edge the largest move of vinit and of the buffer's own error (vbuf
+less vinit) over the 0.6 us after it. The plan gives 4 mV of core and 3 mV
+of buffer per edge. The table below gives the run of 2026-12-25 (make
+supply-step-branch on a copy of the tree). At ff_hot vdd is already
+1.32 V, so its first edge has no height; at ss_cold the last one has none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core, up / down / back (mV)
+     - Buffer's own error, up / down / back (mV)
+   * - tt
+     - 1.93 / 3.91 / 2.25
+     - 1.51 / 1.79 / 1.71
+   * - ss_cold
+     - 3.26 / 3.80 / 0.66
+     - 1.61 / 1.72 / 0.00
+   * - ff_hot
+     - 0.00 / 4.44 / 4.88
+     - 0.00 / 3.02 / 2.86
+
+At ff_hot the core misses its 4 mV share on the falling and returning edges
+and the buffer its 3 mV share on the falling edge; nothing was changed for
+it, and the misses are listed in signoff/pending as own targets of the
+plan. The false_isolations row, which the budget serves, held in every
+supply_step sample that converged.
+
 2. Simulation rate
 ------------------
 

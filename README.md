@@ -84,6 +84,11 @@ signs, both branches, at every corner (about 6 hours of CPU):
     make window-codes
     make strike-sweep
 
+One branch through the supply edges, without the sequencer, prints the
+core's and buffer's largest step per edge at every corner:
+
+    make supply-step-branch
+
 The whole signoff run of this tree took 38 minutes on 8 cores, with other
 runs sharing the cores; CI on 2 cores was not measured for it (design
 notes, section 2.6; listed in signoff/pending). The drawn core and its own kit-rule check build with
