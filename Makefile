@@ -9,7 +9,7 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells layout qarray test unit signoff strike function-transistor window-codes strike-sweep supply-step-branch clean
+.PHONY: all seq logic cells layout qarray test unit signoff strike function-transistor window-codes strike-sweep supply-step-branch crossings clean
 
 all: seq logic cells layout
 
@@ -137,6 +137,19 @@ supply-step-branch: all
 	signoff sim signoff/mocir.toml supply_step_branch --corner tt,ss_cold,ff_hot \
 	    --out $(RECORDS)/supply_step_branch > $(RECORDS)/supply_step_branch.txt; \
 	    status=$$?; cat $(RECORDS)/supply_step_branch.txt; exit $$status
+
+# Record: the crossings
+# Each block's shortest bench (tc and psrr for the core, stability for the
+# core and buffer loops, function for the window, gates and sequencer, and
+# one branch through the supply edges) at the corners of
+# signoff/crossings.toml.
+CROSSINGS := ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs,vdda_low,vdda_high
+
+crossings: all
+	mkdir -p $(RECORDS)
+	signoff sim signoff/crossings.toml tc psrr stability function supply_step_branch --corner $(CROSSINGS) \
+	    --out $(RECORDS)/crossings > $(RECORDS)/crossings.txt; \
+	    status=$$?; cat $(RECORDS)/crossings.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

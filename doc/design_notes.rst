@@ -740,10 +740,12 @@ The planted layout fault (tests/cases/faults/array_ties_sparse.patch, a
 tie strips every eighth row instead of every third. The kit's KLayout deck
 passed the patched drawing (signoff run of the drawn core's drc group on a
 patched copy, 2026-12-25), so the entry runs the own kit-rule check, which
-make layout now runs on every make: on the patched copy it found 72 places
-beyond the LU.b reach, the worst N+ area 26.5 um from a tie against 20 um,
-and printed its new failure line on stderr (signoff run of the faults group
-on a copy, 5 s). Every sixth row would still have passed, at 19.4 um.
+make layout now runs on every make: on the patched copy of the drawing of
+section 1.27 it found 80 places beyond the LU.b reach, the worst N+ area
+26.5 um from a tie against 20 um, and printed its new failure line on
+stderr (signoff run of the drawn core's configuration on a copy,
+2026-12-25). With the earlier 128 + 128 array it found 72, and ties every
+sixth row would still have passed there, at 19.4 um.
 
 1.26 One branch through the supply step
 .......................................
@@ -778,6 +780,26 @@ and the buffer its 3 mV share on the falling edge; nothing was changed for
 it, and the misses are listed in signoff/pending as own targets of the
 plan. The false_isolations row, which the budget serves, held in every
 supply_step sample that converged.
+
+1.27 Drawn core with the macro's array
+......................................
+
+The drawn core now holds the macro's core: the first cut's array of 32 Q1
+and 256 Q2 units (Nx = 1, two Q1 spread through each row of 16 Q2), R3 of
+321 um, and the running flag's two inverters with the port ok on Metal3,
+which a block run of the drawing (2026-12-24) added beside a 128 + 128
+array. The array's dummies now short collector, base and emitter to vdda:
+extraction writes no selft, so every extracted npn13G2 carries the kit's
+self-heating, and in that block run the extracted core's plain operating
+point failed at tt with the dummies on vss. The signoff run of the drawn
+core's configuration (a copy of this change, 2026-12-25) found no kit DRC
+error, matched the layout against the schematic, and read the extracted
+core's output after its 40 us start at 0.6000, 0.6037 and 0.6005 V at tt,
+ss_cold and ff_hot; the own kit-rule check found every N+ area within
+18.4 um of a tie and the closest space beside a wide line 0.275 um against
+0.22 um. The drawing is 135 200 um2. The full-circuit benches still
+simulate the schematic: the extracted netlist holds neither the array's
+selft=0 nor the core's nodesets of section 1.21, and was not tried in them.
 
 2. Simulation rate
 ------------------

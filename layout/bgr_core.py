@@ -8,16 +8,16 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS  = os.path.join(ROOT, "build", "gds", "bgr_core.gds")
 PNG  = os.path.join(ROOT, "layout", "bgr_core.png")
-LYP  = "/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+LYP  = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
 # ------------------------------------------------------------------------------
 
 # npn array
-Q1_UNITS      = 128
-Q2_UNITS      = 128
-Q2_NX         = 8
+Q1_UNITS      = 32
+Q2_UNITS      = 256
+Q2_NX         = 1
 NPN_ROWS      = 16
 ROWS_PER_TIE  = 3
 
@@ -47,7 +47,9 @@ OTHER_P       = [("MS",  "amp_out", "a1",      "vdda", 16.0, 1.5),
                  ("MU5", "run",     "pg",      "vdda", 4.0,  8.0),
                  ("MU1", "startup", "run",     "vdda", 0.3,  20.0),
                  ("MU7", "startup", "vinit",   "vdda", 0.3,  20.0),
-                 ("MU9", "a1",      "run",     "vdda", 0.3,  4.0)]
+                 ("MU9", "a1",      "run",     "vdda", 0.3,  4.0),
+                 ("MO1P", "ok_b",   "run",     "vdda", 0.6,  0.13),
+                 ("MO2P", "ok",     "ok_b",    "vdda", 0.6,  0.13)]
 OTHER_N       = [("MT",   "tail",    "nbias",   "vss",   2.0,  2.0),
                  ("MK",   "amp_out", "casc",    "sink",  4.0,  1.0),
                  ("MI",   "sink",    "nbias",   "vss",   4.0,  2.0),
@@ -59,7 +61,9 @@ OTHER_N       = [("MT",   "tail",    "nbias",   "vss",   2.0,  2.0),
                  ("MU2",  "startup", "run",     "sense", 2.0,  0.5),
                  ("MU8",  "sense",   "vinit",   "vss",   2.0,  0.5),
                  ("MU3",  "pg",      "startup", "vss",   0.3,  3.0),
-                 ("MU4",  "leg2",    "startup", "vss",   0.3,  3.0)]
+                 ("MU4",  "leg2",    "startup", "vss",   0.3,  3.0),
+                 ("MO1N", "ok_b",    "run",     "vss",   0.3,  0.13),
+                 ("MO2N", "ok",      "ok_b",    "vss",   0.3,  0.13)]
 
 # MIM caps: name, top plate, bottom plate, side length
 CAPS_UP       = [("CV", "vinit", "vss", 64.0),
@@ -67,10 +71,10 @@ CAPS_UP       = [("CV", "vinit", "vss", 64.0),
 CAPS_DOWN     = [("CB", "leg1", "vss", 28.0),
                  ("CF", "pg_filt", "vdda", 26.0)]
 
-PORTS         = ["vdda", "vss", "vinit", "amp_out", "pg", "nbias"]
+PORTS         = ["vdda", "vss", "vinit", "amp_out", "pg", "nbias", "ok"]
 TRACKS        = ["vss", "q2", "leg1", "leg2", "vinit", "pg", "pg_filt", "nbias",
                  "amp_out", "zero", "a1", "load", "tail", "casc", "sink", "run",
-                 "leak1", "leak2", "startup", "sense", "vdda"]
+                 "leak1", "leak2", "startup", "sense", "ok_b", "ok", "vdda"]
 WIDE_TRACKS   = {"vss", "vdda"}
 
 # ------------------------------------------------------------------------------
@@ -82,6 +86,8 @@ NPN_H         = 7.11
 NPN_ORIGIN    = (3.35, 3.33)
 EMITTER_PITCH = 1.85
 TIE_GAP       = 2.0
+DUMMY_TAP     = 1.075
+DUMMY_SPINE_W = 0.5
 RES_PITCH     = 2.0
 LINK_PITCH    = 0.9
 MOS_GAP       = 2.5
@@ -180,6 +186,13 @@ def stub(net, x, y):
 # sit at the array centre. A dummy unit closes each row and a dummy row closes
 # each side, and a ptap strip runs under every third row.
 
+# Dummies short collector, base and emitter to vdda. Extraction drops the
+# schematic's selft=0, so the extracted dummies carry the kit's self-heating;
+# in block runs of an earlier 128 + 128 array the extracted core's operating
+# point converged at all three corners with the dummies on vdda and failed
+# at tt with them on vss. The dummies' own row tracks and two thin Metal4
+# spines over the end columns carry vdda.
+
 q1_per_row = Q1_UNITS // NPN_ROWS
 q2_per_row = Q2_UNITS // NPN_ROWS
 row_order = spread({"q2": q2_per_row, "q1": q1_per_row})
@@ -189,7 +202,7 @@ total_rows = NPN_ROWS + 2
 tie_cell = device("ptap1", w=f"{array_w - 1.0:.3f}u", l="0.8u")
 
 
-def npn_unit(role, nx, left, bottom):
+def npn_unit(role, nx, left, bottom, outer):
     ox, oy = left + NPN_ORIGIN[0], bottom + NPN_ORIGIN[1]
     centres.setdefault(role, []).append((left + npn_width(nx) / 2, bottom + NPN_H / 2))
     place(npn_cells[nx], ox, oy)
@@ -198,11 +211,12 @@ def npn_unit(role, nx, left, bottom):
     # base to collector
     rect("Metal1", ox + last + 0.625, oy - 1.26, ox + last + 0.925, oy + 1.25)
 
-    # emitters to the vss track
-    for finger in range(nx):
-        ex = ox + finger * EMITTER_PITCH
-        for dx in (-0.35, 0.35):
-            square("Via2", ex + dx, oy, VIA)
+    # emitters to the row track, vss inside and vdda in the outer rows
+    if role != "dummy" or outer:
+        for finger in range(nx):
+            ex = ox + finger * EMITTER_PITCH
+            for dx in (-0.35, 0.35):
+                square("Via2", ex + dx, oy, VIA)
 
     if role == "q2":
         rect("Metal1", ox - 0.3, oy - 2.35, ox + 0.3, oy - 1.1)
@@ -212,6 +226,8 @@ def npn_unit(role, nx, left, bottom):
         vias(ox, oy + 2.05, 0, 1 if role == "dummy" else 2)
         if role == "dummy":
             rect("Metal2", ox - 0.2, oy + 0.7, ox + 0.2, oy + 2.25)
+            if not outer:
+                vias(ox, oy + DUMMY_TAP, 1, 3)
 
 
 row_bottoms = []
@@ -230,6 +246,7 @@ q1_spine = (1.0, 2.6)
 vss_spine_left = (4.0, 5.6)
 q2_spine = (array_w - 2.6, array_w - 1.0)
 vss_spine_right = (array_w - 5.6, array_w - 4.0)
+dummy_spines = [NPN_ORIGIN[0], array_w - NPN_ORIGIN[0]]
 floor_plan = []
 centres = {}
 
@@ -242,7 +259,7 @@ for row, bottom in enumerate(row_bottoms):
     for position, kind in enumerate(kinds):
         nx = Q2_NX if kind == "q2" else 1
         role = kind if inner and 0 < position < len(kinds) - 1 else "dummy"
-        npn_unit(role, nx, x, bottom)
+        npn_unit(role, nx, x, bottom, not inner)
         line.append({"q1": "1", "q2": "2"}[kind] if role != "dummy" else ("d" if nx == 1 else "D"))
         x += npn_width(nx)
     floor_plan.append(" ".join(line))
@@ -250,9 +267,13 @@ for row, bottom in enumerate(row_bottoms):
     # row tracks
     oy = bottom + NPN_ORIGIN[1]
     rect("Metal3", 0.0, oy - 0.4, array_w, oy + 0.4)
-    for spine in (vss_spine_left, vss_spine_right):
-        for dx in (0.4, 1.2):
-            square("Via3", spine[0] + dx, oy, VIA)
+    if inner:
+        for spine in (vss_spine_left, vss_spine_right):
+            for dx in (0.4, 1.2):
+                square("Via3", spine[0] + dx, oy, VIA)
+    else:
+        for sx in dummy_spines:
+            square("Via3", sx, oy, VIA)
     if inner:
         rect("Metal3", 0.0, oy + 1.75, array_w, oy + 2.35)
         rect("Metal3", 0.0, oy - 2.35, array_w, oy - 1.75)
@@ -390,13 +411,19 @@ def mos(kind, x, y, w, l, drain, gate, source, jog=JOG, gate_shift=0.0):
     poly = cell_shapes(cell, "GatPoly")[0]
 
     # source and drain pads on top
-    for bar, net, side in ((bars[0], source, -1), (bars[-1], drain, 1)):
+    # Under a short gate the two pads would touch, so the drain's is lifted
+    # above the source's on a narrow riser.
+    short = bars[-1].center().x - bars[0].center().x < PAD + 0.18
+    lift = 1.2 if short else 0.0
+    for bar, net, side, rise in ((bars[0], source, -1, 0.0), (bars[-1], drain, 1, lift)):
         bx, bt = x + bar.center().x, y + bar.top
-        rect("Metal1", bx - 0.2, bt - 0.05, bx + 0.2, bt + 0.9)
-        vias(bx, bt + 0.65, 0, 1)
+        if rise:
+            rect("Metal1", bx - 0.08, bt - 0.05, bx + 0.08, bt + rise)
+        rect("Metal1", bx - 0.2, bt - 0.05 + rise, bx + 0.2, bt + 0.9 + rise)
+        vias(bx, bt + 0.65 + rise, 0, 1)
         sx = bx + side * jog
-        rect("Metal2", min(bx, sx) - STUB_W / 2, bt + 0.45, max(bx, sx) + STUB_W / 2, bt + 0.85)
-        stub(net, sx, bt + 0.65)
+        rect("Metal2", min(bx, sx) - STUB_W / 2, bt + 0.45 + rise, max(bx, sx) + STUB_W / 2, bt + 0.85 + rise)
+        stub(net, sx, bt + 0.65 + rise)
 
     # gate contact below
     gx, pb = x + poly.center().x + gate_shift, y + poly.bottom
@@ -406,7 +433,7 @@ def mos(kind, x, y, w, l, drain, gate, source, jog=JOG, gate_shift=0.0):
     rect("Metal1", gx - 0.2, pb - 1.45, gx + 0.2, pb - 0.2)
     vias(gx, pb - 1.2, 0, 1)
     stub(gate, gx, pb - 1.2)
-    return x + (bars[-1].right + 0.07), y + bars[-1].top + 0.9
+    return x + (bars[-1].right + 0.07), y + bars[-1].top + 0.9 + lift
 
 
 def tie_strip(kind, x1, x2, y):
@@ -491,6 +518,9 @@ for spine, net in ((q1_spine, "leg1"), (q2_spine, "q2"), (vss_spine_left, "vss")
     rect("Metal4", spine[0], 0.0, spine[1], track_y[net] + 0.5)
     for dx in (0.4, 1.2):
         square("Via3", spine[0] + dx, track_y[net], VIA)
+for sx in dummy_spines:
+    rect("Metal4", sx - DUMMY_SPINE_W / 2, row_bottoms[0], sx + DUMMY_SPINE_W / 2, track_y["vdda"] + 0.5)
+    square("Via3", sx, track_y["vdda"], VIA)
 
 # Stubs from above run on Metal2 and stubs from below on Metal4, so the two
 # sets never meet. Within a set, two nets must not share a column.
@@ -528,6 +558,9 @@ for net in track_y:
 for spine, net in ((q1_spine, "leg1"), (q2_spine, "q2"), (vss_spine_left, "vss"), (vss_spine_right, "vss")):
     low, high = spans.get(net, (spine[0], spine[1]))
     spans[net] = (min(low, spine[0]), max(high, spine[1]))
+for sx in dummy_spines:
+    low, high = spans["vdda"]
+    spans["vdda"] = (min(low, sx), max(high, sx))
 
 for net, (low, high) in spans.items():
     width = WIDE_W if net in WIDE_TRACKS else TRACK_W

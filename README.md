@@ -52,7 +52,7 @@ shown, not copied here.
 | both_open rows (own), release after 64 cycles | both open, 63 to 66 cycles, 2 closed | 1, 63.9, 2 | | | met |
 | strike_1pc_peak (stretch) | at most 20 mV | 5.06 mV (B); A stopped at 9.51 us | strikes unsettled | 5.30, 5.75 mV | printed |
 | psrr_10k_stretch (stretch) | at least 50 dB | 57.9 dB | 44.2 dB | 55.6 dB | printed |
-| bgr_core drawn: DRC, own kit rules, LVS | 0, 0, match | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; no match (array and ok port differ) | | | pending |
+| bgr_core drawn: DRC, own kit rules, LVS, extracted core output | 0, 0, match, 0.57 to 0.63 V | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; match; 0.6000 V | 0.6037 V | 0.6005 V | met; the benches still use the schematic |
 | model, logic and flow rows | | | | | not built |
 
 In the false_isolations row the samples that converged (29 at tt, 27 at
@@ -88,6 +88,11 @@ One branch through the supply edges, without the sequencer, prints the
 core's and buffer's largest step per edge at every corner:
 
     make supply-step-branch
+
+Each block's shortest bench at the crossing corners of
+signoff/crossings.toml (a configuration used by this target only):
+
+    make crossings
 
 The whole signoff run of this tree took 38 minutes on 8 cores, with other
 runs sharing the cores; CI on 2 cores was not measured for it (design
