@@ -801,6 +801,111 @@ ss_cold and ff_hot; the own kit-rule check found every N+ area within
 simulate the schematic: the extracted netlist holds neither the array's
 selft=0 nor the core's nodesets of section 1.21, and was not tried in them.
 
+1.28 Window codes
+.................
+
+make window-codes ran the function deck (a 200 fC strike on branch A's
+vinit raised at 0.5 us and lowered at 2.5 us, run to 4.5 us) at every
+window code at tt and ss_cold, on a copy of the tree of section 1.21
+(2026-12-25). Before the strike both gates were closed at every code whose
+operating point converged, so nothing tripped without a strike. The table
+below gives, per code, the strike-to-isolation time of the slower strike,
+the time from the branch's return into its window to the gate's reclose,
+and the peak VOUT move; "open" marks a gate still open at the end of the
+run, "no op" a run whose operating point fell back to ngspice's transient
+method, which leaves the clock unknown (section 1.18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code (W)
+     - tt: isolation, reclose after return, peak
+     - ss_cold: isolation, reclose after return, peak
+   * - 0 to 2 (2 to 6 mV)
+     - isolated; open
+     - isolated; open
+   * - 3 (8 mV)
+     - 20.5 ns; 512 and 549 ns; 0.35 mV
+     - first strike isolated, gate reclosed 514 ns after a return at
+       3.93 us; the second strike met the gate open
+   * - 4 (10 mV)
+     - no op
+     - no op
+   * - 5 (12 mV)
+     - 24.9 ns; 533 and 535 ns; 1.15 mV
+     - 28.3 ns; 521 and 530 ns; 0.78 mV
+   * - 6 (14 mV)
+     - 27.9 ns; 504 and 520 ns; 1.53 mV
+     - 32.3 ns; 532 and 539 ns; 1.13 mV
+   * - 7 (16 mV)
+     - 32.1 ns; 522 and 544 ns; 1.80 mV
+     - 38.2 ns; 507 and 531 ns; 1.50 mV
+   * - 8 (18 mV)
+     - 38.8 ns; 522 and 546 ns; 2.09 mV
+     - 48.7 ns; 532 and 547 ns; 1.76 mV
+   * - 9 (20 mV)
+     - 54.5 ns; 511 and 539 ns; 2.40 mV
+     - no op
+   * - 10 (22 mV)
+     - not isolated; 4.98 mV
+     - raised strike isolated in 50.7 ns and reclosed 505 ns after its
+       return, lowered strike not isolated; 2.50 mV
+   * - 11 to 15 (24 to 32 mV)
+     - not isolated; under 5.0 mV
+     - not isolated; under 4.4 mV
+
+A 200 fC vinit strike is isolated and its gate recloses at codes 3 and 5
+to 9 at tt and 5 to 8 at ss_cold; isolation stays within the
+specification's 50 ns up to code 8. At codes 0 to 2 the struck branch had
+not come back inside its window 4 us after the first strike, so its gate
+stayed open to the end of the run; whether a healthy branch stays isolated
+there for good was not run, and these codes, with the three runs that had
+no operating point, stay listed in signoff/pending.
+
+1.29 Crossings
+..............
+
+make crossings ran tc, psrr, stability, function and supply_step_branch at
+the six crossing corners of signoff/crossings.toml on a copy of the tree
+(2026-12-25): ss_hot (ss, 1.08 V, 125 C, wcs passives), ff_cold (ff,
+1.32 V, -40 C, bcs), ss_cold_bcs and ff_hot_wcs (MOS and passives from
+opposite corners), and vdda_low and vdda_high (tt, VDDA 1.08 V with VDDD
+1.32 V and the reverse). tc sweeps -40 to 125 C, so its ss_hot and ff_cold
+runs repeat ss_cold and ff_hot. The table below gives what missed a limit
+or gave no value; every other figure of these benches met its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Miss or no value
+   * - ss_hot
+     - psrr_10k 34.4 dB against 40; function isolation 55.0 ns against 50;
+       one branch's core moved 5.07 mV and the buffer's own error 4.33 mV
+       on a supply edge against the plan's 4 and 3 mV
+   * - ff_cold
+     - core loop phase margin 43.9 deg against 45 (buffer gain margin
+       6.6 dB); the function deck had no operating point
+   * - ss_cold_bcs
+     - the stability deck had no operating point; core 4.02 mV on a
+       supply edge
+   * - ff_hot_wcs
+     - tc_box 52.2 ppm/C against 50; function isolation 54.7 ns against 50
+       on the raised strike, and the lowered strike was not isolated (VOUT
+       moved 2.6 mV); core 4.64 mV and buffer's own error 3.87 mV on a
+       supply edge
+   * - vdda_low
+     - core 4.09 mV on a supply edge; the function deck isolated both
+       strikes in 30.4 ns and reclosed them, with no trip before them
+   * - vdda_high
+     - core 4.05 mV on a supply edge; function 34.4 ns, both reclosed
+
+With the supplies 0.24 V apart both ways (finding L8) nothing tripped
+without a strike and the sequencer's interface worked. The slow corner at
+125 C and the fast one at -40 C miss rows of the specification; no block
+was mended for them in this change, and the misses are listed in
+signoff/pending.
+
 2. Simulation rate
 ------------------
 
