@@ -500,6 +500,13 @@ cut's buffer.
      - PM 58.5, 60.9, 55.2 deg; slew 2.8 V/us at ss_cold; offset 0.74 mV a
        buffer over 25 samples
      - met in block runs, reverted after the macro run below
+   * - 3: Miller capacitor 34 um and 38 um square (about 1.8 and 2.1 pF,
+       first cut's buffer otherwise; signoff sim of the stability deck on
+       copies of the tree with the nodesets, 2026-12-25)
+     - 8.15, 8.19, 7.88 dB; 8.58, 8.58, 8.35 dB; one crossing
+     - GBW 6.2, 5.6, 5.8 MHz and 4.9, 4.5, 4.6 MHz; PM 75 to 83 deg
+     - not kept: the phase crossover falls with the GBW, as the capacitor
+       also loads cp, so 0.9 dB of margin cost half the GBW
 
 With attempt 2 in the macro (signoff run on a copy, 6 cores, 2026-12-24)
 the branch mismatch rose to 6.57 mV against 6, the ff_hot stability
@@ -905,6 +912,20 @@ without a strike and the sequencer's interface worked. The slow corner at
 125 C and the fast one at -40 C miss rows of the specification; no block
 was mended for them in this change, and the misses are listed in
 signoff/pending.
+
+1.30 A second draw of mismatch samples
+......................................
+
+The mismatch bench was run over 60 samples at tt (signoff sim with
+--samples 60 on a copy of the tree of section 1.21, 2026-12-25); samples
+1 to 30 are CI's, 31 to 60 a second draw. Every operating point converged,
+sample 38 only through the transient fallback. The sigma of the buffered
+branch difference was 5.42 mV over CI's 30 samples, 6.52 mV over the
+second 30 and 6.13 mV over all 60, against the specification's 6 mV, so
+the row meets its limit at CI's seeds by the luck of the draw: with 30
+samples a sigma is known to about 13 %. The revised core of finding L3,
+which the plan sizes for 4.1 mV, is what this needs; it stays listed
+(section 1.22).
 
 2. Simulation rate
 ------------------

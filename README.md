@@ -39,7 +39,7 @@ shown, not copied here.
 | function, strike to isolation | at most 50 ns | | 38.2 ns | 30.1 ns | met |
 | strike_peak, 200 fC, four nodes, both signs | at most 10 mV | 1.90 mV (best) | 2.08 mV (worst) | | met |
 | tc_box | at most 50 ppm/C | 14.4 | 26.9 | 19.5 | met |
-| branch_mismatch_sigma, 30 samples | at most 6 mV | 5.42 mV | | | met |
+| branch_mismatch_sigma, 30 samples | at most 6 mV | 5.42 mV (6.52 mV on a second draw of 30, 6.13 mV over 60) | | | met at CI's seeds; second draw listed |
 | false_isolations, 90 samples | 0 | 1 no op | 3 no op | none | pending |
 | psrr_10k | at least 40 dB | 57.9 dB | 44.2 dB | 55.6 dB | met |
 | core_settle | at most 20 us | 9.74 us | 14.20 us | 11.69 us | met |
