@@ -636,6 +636,17 @@ alone where the deck is a transient, ac or dc run; the tc decks whole).
        converged only through the transient fallback; tc_box, psrr_10k and
        branch_mismatch_sigma now take a value at every corner and sample
      - signoff run on a copy, 8 cores, 2026-12-25
+   * - as above, with nodesets of VOUT and both vbuf at the top level
+     - supply_step decks only: 10 of 90
+     - operating points of those decks, 2026-12-25
+   * - as above, with rshunt 1e12 in place of the top-level nodesets
+     - supply_step decks only: 5 of 90 (tt 2, 9, 11, ff_hot 6, 22)
+     - as above
+   * - as above, with nodesets of all 237 named analog nodes of the full
+       circuit at their tt levels
+     - every deck stopped: with KLU ngspice cannot place a nodeset on a
+       node that has no matrix entry of its own
+     - as above
    * - as above, with nodesets of the buffer's inner nodes as well
      - 10, all supply_step, and 9 more that converged only through the
        transient fallback (function, skew and strike at ff_hot)
@@ -926,6 +937,13 @@ the row meets its limit at CI's seeds by the luck of the draw: with 30
 samples a sigma is known to about 13 %. The revised core of finding L3,
 which the plan sizes for 4.1 mV, is what this needs; it stays listed
 (section 1.22).
+
+The supply_step bench was run the same way over 60 samples at each corner.
+CI's samples gave the four failed operating points of section 1.21; the
+second draw gave two more (ss_cold 34 and 53) and one that converged only
+through the transient fallback (ff_hot 39). None of the 174 runs that
+converged showed a false isolation; the largest branch difference during
+the edges was 18.6 mV, at ff_hot.
 
 2. Simulation rate
 ------------------
