@@ -721,6 +721,26 @@ cut's core, and the drawn core (section 1.20) still differs from it.
        first cut's core with its nodesets had none of either on the same
        decks
      - not kept; the rest of the decks were not run
+   * - first cut's array, pair, load and mirrors at twice their area and
+       the same W/L (pair 45u/21u, load 22.6u/8.5u, mirrors 22.6u/11.3u),
+       Miller capacitor 68 um square and RZ 120 um to hold the loop
+     - core phase margin 60.5, 50.3 and 50.4 deg (16.4 deg before the
+       compensation change); mismatch sigma 4.65 mV over CI's samples,
+       5.64 mV over the second draw, 5.36 mV over both (58 of 60 samples,
+       4 only through the transient fallback and sample 19 still in it
+       after 15 minutes); the npn share (Q1 VBE difference 1.06 mV, times
+       R3/R0 of 4.8) is most of what is left
+     - not kept while its operating points fail more often than the
+       first cut's (signoff sim of stability and mismatch on copies,
+       2026-12-25)
+   * - 128 + 128 array at the first cut's current density: core current
+       four times the first cut's, R0 to R3 a quarter of their length,
+       mirrors 64u/8u
+     - tc at ss_cold 77.8 ppm/C and ff_hot 22.3 ppm/C before R1 was tuned;
+       core phase margin 51.3 deg at tt and 42.9 deg at ff_hot; the
+       operating points of tc at tt and stability at ss_cold failed with
+       the nodesets of section 1.21
+     - not kept (signoff sim of tc and stability on a copy, 2026-12-25)
 
 1.23 Both gates open in mixed mode
 ..................................
@@ -1364,9 +1384,12 @@ are not fixed:
   of section 1.21, and one more finds it only through ngspice's transient
   fallback; their decks differ from converging ones only in sources that
   leave the operating point the same.
-- The first cut's core with the 128 + 128 array, which the drawn core
-  holds, finds no operating point in many decks even with nodesets at its
-  own levels (section 1.22); why its Newton path differs was not found.
+- Every revised core tried (section 1.22) finds no operating point in
+  more decks than the first cut's, even with nodesets at its own levels.
+  The logs name the PSP noise nodes of off devices and the inner node of
+  the 200 kohm rppd XRF as singular, and the kit's r3_cmc resistor model
+  prints warnings of a voltage beyond its vmax on the way; why these cores'
+  Newton paths differ was not found, and the core revision waits on it.
 - The unselected nodes of the tap ladder's steering tree float between off
   switches, and the PSP noise nodes of those switches show as singular in
   the operating point. The tree was replaced later (section 1.15).
