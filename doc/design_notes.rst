@@ -681,10 +681,11 @@ corner in the runs of this change.
 1.22 Revised core in the macro
 ..............................
 
-Two revised cores were tried in the full circuit (signoff sim of each
-bench on a copy of the tree, npn units with selft=0, without the nodesets
-of section 1.21, 2026-12-24). Neither was kept; the macro keeps the first
-cut's core, and the drawn core (section 1.20) still differs from it.
+The revised cores below were tried in the full circuit (signoff sim of
+benches on copies of the tree, npn units with selft=0); the first two on
+2026-12-24 without the nodesets of section 1.21, the others on 2026-12-25
+with them. None was kept; the macro keeps the first cut's core, which
+section 1.27 draws.
 
 .. list-table::
    :header-rows: 1
