@@ -213,10 +213,10 @@ that covers it. Figures name their run in the design notes.
      - The buffer row reads phase margin only; 3.7 dB of gain margin and a
        second crossing were possible.
      - risks ringing and false trips
-     - cascode sinks in ugbuf, Miller capacitor brought out as pin cm and
-       probed
-     - own rows buffer_gain_margin, buffer_crossings, buffer_step_rise,
-       buffer_step_fall
+     - Miller capacitor brought out as pin cm and probed; cascode sinks and
+       a larger Miller capacitor tried and not kept (design notes 1.17)
+     - own rows buffer_gain_margin (7.07 dB, three recorded attempts,
+       listed), buffer_crossings, buffer_step_rise, buffer_step_fall
    * - L7, L11
      - The strike bench hits three nodes 1.6 us apart and judges all
        strikes against one level.
@@ -228,13 +228,16 @@ that covers it. Figures name their run in the design notes.
    * - L8
      - No run with VDDA and VDDD apart.
      - risks function at split supplies
-     - not yet run
-     - listed in signoff/pending
+     - crossing corners vdda_low and vdda_high in signoff/crossings.toml
+     - make crossings: no trip without a strike and both strikes isolated
+       and reclosed either way (design notes 1.29); the other crossing
+       corners' misses are listed in signoff/pending
    * - L10
      - Four times the amplifier area puts a pole under the crossover and
        slows the restart.
      - risks core_loop_pm, psrr_10k, core_settle
-     - not yet built (see L3)
+     - not yet built (see L3); twice the area needed a 7 pF Miller
+       capacitor and a longer RZ to keep 50 deg (design notes 1.22)
      - listed in signoff/pending
    * - L12
      - CI on 2 cores over 120 minutes.
