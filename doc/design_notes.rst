@@ -966,6 +966,93 @@ through the transient fallback (ff_hot 39). None of the 174 runs that
 converged showed a false isolation; the largest branch difference during
 the edges was 18.6 mV, at ff_hot.
 
+1.31 Strike sweep
+.................
+
+make strike-sweep struck each of the 15 nodes of the core and buffer with
+200 fC, raised then lowered, on each branch at tt, ss_cold and ff_hot: 90
+runs on a copy of the tree of section 1.21 (2026-12-25, about 45 minutes on
+8 cores). Every strike met a settled circuit and every VOUT and core came
+back. The table below gives, for each node, the larger peak VOUT move over
+both signs and both branches, and the longer time for VOUT to come back
+within 1 mV (0.0 where it was back within 0.05 us or never left).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt: peak (mV), VOUT back within 1 mV (us)
+     - ss_cold
+     - ff_hot
+   * - vinit
+     - 1.93, 4.5
+     - 1.75, 5.4
+     - 1.87, 3.7
+   * - pg
+     - 0.86, 0.0
+     - 0.57, 0.0
+     - 1.37, 0.7
+   * - a1
+     - 1.89, 5.7
+     - 2.06, 6.7; core stopped, back in 3.4 us
+     - 2.03, 4.9
+   * - load
+     - 1.87, 4.9
+     - 2.26, 5.8
+     - 1.73, 4.4
+   * - tail
+     - 1.20, 2.2
+     - 1.21, 2.7
+     - 1.52, 2.1
+   * - leg1
+     - 1.67, 4.7
+     - 1.66, 6.7
+     - 1.76, 3.5
+   * - leg2
+     - 1.88, 4.9
+     - 1.89, 6.0
+     - 1.59, 3.9
+   * - zero
+     - 1.39, 2.6
+     - 1.02, 1.9
+     - 2.30, 2.9
+   * - sink
+     - 0.37, 0.0
+     - 0.21, 0.0
+     - 0.59, 0.0
+   * - casc
+     - 0.43, 0.0
+     - 0.30, 0.0
+     - 0.53, 0.0
+   * - nbias
+     - 1.36, 0.0
+     - 1.40, 0.0
+     - 1.55, 2.0
+   * - pg_filt
+     - 1.63, 4.2
+     - 1.23, 4.2
+     - 2.98, 4.1
+   * - x
+     - 0.63, 0.0
+     - 0.43, 0.0
+     - 0.90, 0.0
+   * - cp
+     - 0.60, 0.0
+     - 0.40, 0.0
+     - 0.86, 0.0
+   * - out
+     - 0.45, 0.0
+     - 0.37, 0.0
+     - 0.52, 0.0
+
+The two branches agree within 0.4 mV. Every peak is under 3 mV against the
+specification's 10 mV. The only strike that stopped a core was a1 at
+ss_cold, raised, on either branch: its running flag fell, and the core was
+back within 1 % 3.4 us after the strike. Besides vinit, the worst nodes are
+pg_filt (2.98 mV at ff_hot), zero (2.30 mV at ff_hot) and load (2.26 mV at
+ss_cold), ahead of a1 (2.06 mV); the CI strike bench now strikes vinit and
+those three in place of pg, a1 and nbias, with the same run length.
+
 2. Simulation rate
 ------------------
 

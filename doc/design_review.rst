@@ -224,7 +224,9 @@ that covers it. Figures name their run in the design notes.
      - every strike node in a sweep deck; the CI deck strikes vinit and
        three more nodes, each from a settled circuit checked by the deck,
        with its own level, return and restart times
-     - strike bench; the sweep (strike_sweep bench) is not yet recorded
+     - make strike-sweep, 90 runs, every strike settled and back, peaks
+       under 3 mV (design notes 1.31); the strike bench strikes vinit and
+       the sweep's three worst nodes, pg_filt, zero and load
    * - L8
      - No run with VDDA and VDDD apart.
      - risks function at split supplies
