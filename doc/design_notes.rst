@@ -1051,7 +1051,10 @@ ss_cold, raised, on either branch: its running flag fell, and the core was
 back within 1 % 3.4 us after the strike. Besides vinit, the worst nodes are
 pg_filt (2.98 mV at ff_hot), zero (2.30 mV at ff_hot) and load (2.26 mV at
 ss_cold), ahead of a1 (2.06 mV); the CI strike bench now strikes vinit and
-those three in place of pg, a1 and nbias, with the same run length.
+those three in place of pg, a1 and nbias, with the same run length. Its
+200 fC runs then gave 1.87 to 2.98 mV with every strike settled and back
+(signoff sim of the strike bench on a copy, 2026-12-25; the 1 pC stretch
+runs at ff_hot and one at ss_cold were stopped unfinished).
 
 2. Simulation rate
 ------------------
