@@ -1454,7 +1454,10 @@ run's files.
      - 11 min
 
 The strike bench is two thirds of the CPU, and its longest runs set the
-wall time on 8 cores. The 2-core time was not measured for this tree.
+wall time on 8 cores. The final .ci/run of this change on a clean clone,
+with an empty HOME and nothing else on the 8 cores (2026-12-25, the strike
+bench on the sweep's worst nodes), took 32 minutes of wall time and 225
+minutes of CPU. The 2-core time was not measured for this tree.
 
 3. Seen and left alone
 ----------------------

@@ -96,9 +96,9 @@ signoff/crossings.toml (a configuration used by this target only):
 
     make crossings
 
-The whole signoff run of this tree took 38 minutes on 8 cores, with other
-runs sharing the cores; CI on 2 cores was not measured for it (design
-notes, section 2.6; listed in signoff/pending). The drawn core and its own kit-rule check build with
+CI (.ci/run on a clean clone) took 32 minutes on 8 cores; CI on 2 cores
+was not measured for this tree (design notes, section 2.6; listed in
+signoff/pending). The drawn core and its own kit-rule check build with
 
     make layout
 
