@@ -302,6 +302,15 @@ def test_command_line_exit_code(tmp_path, extra, expected):
     assert ("wide-metal spacing not met" in done.stderr) == bool(expected)
 
 
+def test_command_line_names_lub_violation(tmp_path):
+    gds = write(tmp_path / "case.gds", base() + nplus(40))
+    done = subprocess.run([sys.executable, str(SCRIPT), str(gds), "top"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert parse(done.stdout.splitlines())["lub_violations"] == 1
+    assert "kit_rules: LU.b not met at 1 places" in done.stderr
+
+
 def test_command_line_missing_file(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "absent.gds"), "top"],
                           capture_output=True, text=True)
