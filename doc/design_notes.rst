@@ -1500,9 +1500,13 @@ are not fixed:
   drain voltage; nothing was trimmed.
 - The 1 pC strikes at ss_cold left six strikes unsettled 9 us apart (a
   stretch row, which gates nothing).
-- In the signoff run of section 2.6 the 1 pC strike run at tt on branch A
+- In the signoff run of section 2.6 and again in the final CI run (strike
+  bench on the sweep's worst nodes) the 1 pC strike run at tt on branch A
   stopped at 9.51 us, just after its second strike, with ngspice naming
-  node wcode0 (a stretch row; the cause was not looked for).
+  node wcode0. In the CI run the 1 pC runs at ss_cold met unsettled
+  circuits and one core on each branch was not back before the next
+  strike. It is a stretch row, listed as strike_1pc_runs; the cause was
+  not looked for.
 - A failed operating point that falls back to ngspice's transient method
   leaves the d_source clock unknown (section 1.18).
 

@@ -24,12 +24,11 @@ branches (a supply step, start-up) isolates nothing.
 
 ## Results
 
-Every figure below is from the schematic, from the signoff run of the tree
-of the commit that brought this table, made on a copy of it on 8 cores on
-2026-12-25 (buffer_step from signoff sim runs of an earlier tree with the
-same buffer; the strike rows from signoff sim of the strike bench on a copy
-of this tree, after it took the sweep's worst nodes, where the 1 pC runs at
-ff_hot and one at ss_cold were stopped unfinished). The sequencer runs as event-driven logic in every
+Every figure below is from the final CI run of this issue's stop
+(.ci/run on a clean clone of commit 86a7dca, 8 cores, 2026-12-25): the
+macro's rows from the schematic, the bgr_core row from its drawn and
+extracted layout. The second mismatch draw is from signoff sim with
+--samples 60 on a copy of the tree (design notes 1.30). The sequencer runs as event-driven logic in every
 full-circuit bench but the supply bench. "no op" counts the runs whose
 operating point failed, from which signoff takes no value (design notes,
 1.21). Where a cell is blank the run gave a value between the two corners
@@ -52,7 +51,7 @@ shown, not copied here.
 | buffer_crossings, buffer_step_rise and _fall (own) | 1, 1, 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met |
 | startup_skew rows (own), each core held down in turn | isolated, connected, 2 closed, 2 mV, 16 mV | met | met | met | met |
 | both_open rows (own), release after 64 cycles | both open, 63 to 66 cycles, 2 closed | 1, 63.9, 2 | | | met |
-| strike_1pc_peak (stretch) | at most 20 mV | 2.01 mV (B); A stopped at 9.51 us | A: 2 strikes unsettled | not finished | printed |
+| strike_1pc_peak (stretch) | at most 20 mV | 2.01 mV (B); A stopped at 9.51 us | strikes unsettled and a core not back, both branches | 1.87, 1.85 mV | printed; listed |
 | psrr_10k_stretch (stretch) | at least 50 dB | 57.9 dB | 44.2 dB | 55.6 dB | printed |
 | bgr_core drawn: DRC, own kit rules, LVS, extracted core output | 0, 0, match, 0.57 to 0.63 V | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; match; 0.6000 V | 0.6037 V | 0.6005 V | met; the benches still use the schematic |
 | model, logic and flow rows | | | | | not built |
