@@ -9,9 +9,9 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells layout qarray test unit signoff strike function-transistor window-codes strike-sweep supply-step-branch crossings clean
+.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes strike-sweep supply-step-branch crossings strike-worst-mismatch clean
 
-all: seq logic cells layout
+all: seq logic cells layout pex
 
 # Sequencer netlist
 seq: $(BUILD)/rtl/mocir_seq.spice
@@ -51,6 +51,15 @@ $(BUILD)/gds/bgr_core.gds: layout/bgr_core.py
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bgr_core.py
 	test -s $@
+
+# Extracted core for the benches
+# Magic's extraction of the drawn core (signoff extract), with the
+# schematic's selft=0 and nodesets added; mocir.toml simulates this copy.
+pex: $(BUILD)/pex/bgr_core.spice
+
+$(BUILD)/pex/bgr_core.spice: $(BUILD)/gds/bgr_core.gds cells/bgr_core.spice cells/bgr_qarray.spice scripts/pex_bench.py
+	signoff extract signoff/bgr_core.toml bgr_core
+	$(PYTHON) scripts/pex_bench.py $(BUILD)/extracted/bgr_core.spice cells/bgr_core.spice -o $@
 
 # Generated npn array and strike sources
 # The committed netlists must equal what their generators write now.
@@ -150,6 +159,29 @@ crossings: all
 	signoff sim signoff/crossings.toml tc psrr stability function supply_step_branch --corner $(CROSSINGS) \
 	    --out $(RECORDS)/crossings > $(RECORDS)/crossings.txt; \
 	    status=$$?; cat $(RECORDS)/crossings.txt; exit $$status
+
+# Record: the strike bench on the worst mismatch sample at ff_hot
+# signoff sim runs samples 1 to N of a draw, so the mismatch bench runs
+# two samples of each of 15 draws at ff_hot; the strike bench, given
+# samples by signoff/worst_mismatch.toml, then runs the draw that holds
+# the largest branch difference, and its sample of that number is the
+# record.
+WORST_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+WORST       := $(RECORDS)/worst_mismatch
+
+strike-worst-mismatch: all
+	rm -rf $(WORST)
+	mkdir -p $(WORST)
+	for seed in $(WORST_SEEDS); do \
+	    signoff sim signoff/mocir.toml mismatch --corner ff_hot --samples 2 --seed $$seed \
+	        --out $(WORST)/mismatch_$$seed >> $(WORST)/mismatch.txt || exit 1; \
+	done
+	$(PYTHON) scripts/worst_sample.py $(WORST)/mismatch_* > $(WORST)/choice.txt
+	cat $(WORST)/choice.txt
+	signoff sim signoff/worst_mismatch.toml strike --corner ff_hot --samples 2 \
+	    --seed $$(sed -n 's/^seed = //p' $(WORST)/choice.txt) \
+	    --out $(WORST)/strike > $(WORST)/strike.txt; \
+	    status=$$?; cat $(WORST)/strike.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1056,6 +1056,73 @@ those three in place of pg, a1 and nbias, with the same run length. Its
 (signoff sim of the strike bench on a copy, 2026-12-25; the 1 pC stretch
 runs at ff_hot and one at ss_cold were stopped unfinished).
 
+1.32 Extracted core in the benches
+..................................
+
+Every bench of signoff/mocir.toml now simulates the drawn bgr_core:
+mocir.toml gives the cell its layout and, as its extracted netlist,
+build/pex/bgr_core.spice. scripts/pex_bench.py writes that file from
+Magic's extraction (signoff extract of signoff/bgr_core.toml, capacitance
+only) and adds the two lines of the schematic that Magic does not write:
+selft=0 on each of the 360 npn13G2 (288 array units and 72 dummies) and
+the schematic's .nodeset line, whose nets the layout labels. The script
+stops on a nodeset net that the extraction lacks. The other cells are
+still schematics, so signoff labels each figure "on the schematic"; the
+core in these runs is the extracted one.
+
+The table below sets the signoff run of the tree of this change (a copy,
+6 cores, 2026-12-25, extracted core) beside the CI run of 86a7dca
+(schematic core). Rows not shown moved by less than their last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic core: tt, ss_cold, ff_hot
+     - Extracted core: tt, ss_cold, ff_hot
+   * - strike_peak (mV)
+     - 1.93, 2.26, 2.98
+     - 1.93, 2.19, 3.20
+   * - tc_box (ppm/C)
+     - 14.4, 26.9, 19.5
+     - 14.9, 29.9, 20.7
+   * - branch_mismatch_sigma (mV, 30 samples)
+     - 5.42
+     - 5.62
+   * - false_isolations, runs with no operating point
+     - 1, 3, 0
+     - 1, 0, 1
+   * - psrr_10k (dB)
+     - 57.9, 44.2, 55.6
+     - 56.0, 44.0, 56.0
+   * - core_settle (us)
+     - 9.74, 14.20, 11.69
+     - 8.92, 11.36, 11.70
+   * - supply_current (uA)
+     - 167.6
+     - 163.8
+   * - function (ns)
+     - 32.1, 38.2, 30.1
+     - 32.6, 38.7, 30.5
+   * - core_loop_pm (deg)
+     - 59.5, 58.5, 51.1
+     - 55.7, 55.0, 48.1
+   * - buffer_gain_margin (dB)
+     - 7.39, 7.51, 7.07
+     - 7.40, 7.52, 7.08
+
+The wiring's capacitance costs the core loop 3 to 4 deg of phase margin
+and the box TC 3 ppm/C at ss_cold; every row that was met stays met. The
+mismatch samples now draw each of the extracted resistor segments apart,
+so a sample's figure differs from the schematic's at the same seed. A
+second draw of 30 (signoff sim --samples 30 --seed 1, tt, 2026-12-25)
+gave 5.17 mV, and the 60 together 5.65 mV, against 6 mV; the schematic
+core's second draw had given 6.52 mV (section 1.30). Every mismatch run
+converged; mismatch sample 16 reached its operating point only through
+ngspice's transient fallback, which the mismatch deck, an operating point
+alone, does not depend on. The supply_step runs that found no operating
+point are tt and ff_hot sample 16 (section 1.33).
+
 2. Simulation rate
 ------------------
 
