@@ -9,7 +9,7 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes strike-sweep supply-step-branch crossings strike-worst-mismatch clean
+.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes-decks window-codes window-codes-narrow strike-sweep supply-step-branch crossings strike-worst-mismatch clean
 
 all: seq logic cells layout pex
 
@@ -108,7 +108,7 @@ function-transistor: all
 # run sweeps window_code over all 16 codes at tt and ss_cold.
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-window-codes: all
+window-codes-decks: all
 	mkdir -p $(RECORDS)
 	sed -e '/^Rw[0-3] /d' -e 's#^\* Window code 7 (16 mV)#.include $$ROOT/benches/window_code.spice#' \
 	    benches/rig_macro.spice > $(RECORDS)/rig_macro_code.spice
@@ -119,9 +119,28 @@ window-codes: all
 	! grep -q '^Rw' $(RECORDS)/rig_macro_code.spice
 	grep -q rig_code $(RECORDS)/function_code.sp
 	grep -q function_code $(RECORDS)/mocir_code.toml
+
+window-codes: window-codes-decks
 	signoff sim $(RECORDS)/mocir_code.toml function --corner tt,ss_cold --at window_code=$(CODES) \
 	    --out $(RECORDS)/window_codes > $(RECORDS)/window_codes.txt; \
 	    status=$$?; cat $(RECORDS)/window_codes.txt; exit $$status
+
+# Record: the narrow window codes with strikes far apart
+# At codes 0 to 4 the struck branch comes back into its window later than
+# the function deck's second strike, 2 us after the first. This copy moves
+# the second strike to 6.5 us and runs to 12.5 us, at codes 0 to 4.
+NARROW_CODES := 0,1,2,3,4
+
+window-codes-narrow: window-codes-decks
+	sed -e 's#^\.param t_second  = 2\.5u#.param t_second  = 6.5u#' -e 's#^tran 0\.5n 4\.5u#tran 0.5n 12.5u#' \
+	    -e 's#from=2\.5u#from=6.5u#g' -e 's#to=4\.5u#to=12.5u#g' -e 's#at=4\.45u#at=12.45u#' \
+	    -e 's#(t_open2 - 2\.5u)#(t_open2 - 6.5u)#' $(RECORDS)/function_code.sp > $(RECORDS)/function_code_narrow.sp
+	sed 's#"benches/function.sp"#"$(RECORDS)/function_code_narrow.sp"#' signoff/mocir.toml > $(RECORDS)/mocir_code_narrow.toml
+	! grep -q '[^0-9.]2\.5u\|[^0-9.]4\.5u\|[^0-9.]4\.45u' $(RECORDS)/function_code_narrow.sp
+	grep -q function_code_narrow $(RECORDS)/mocir_code_narrow.toml
+	signoff sim $(RECORDS)/mocir_code_narrow.toml function --corner tt,ss_cold --at window_code=$(NARROW_CODES) \
+	    --out $(RECORDS)/window_codes_narrow > $(RECORDS)/window_codes_narrow.txt; \
+	    status=$$?; cat $(RECORDS)/window_codes_narrow.txt; exit $$status
 
 # Record: the strike sweep
 # Each run strikes one node of one branch's core or buffer with 200 fC,
@@ -165,7 +184,9 @@ crossings: all
 # two samples of each of 15 draws at ff_hot; the strike bench, given
 # samples by signoff/worst_mismatch.toml, then runs the draw that holds
 # the largest branch difference, and its sample of that number is the
-# record.
+# record. The mismatch row's verdict on two samples is not the record, so
+# the loop goes on past it; worst_sample.py fails on any run without its
+# figure.
 WORST_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 WORST       := $(RECORDS)/worst_mismatch
 
@@ -174,11 +195,11 @@ strike-worst-mismatch: all
 	mkdir -p $(WORST)
 	for seed in $(WORST_SEEDS); do \
 	    signoff sim signoff/mocir.toml mismatch --corner ff_hot --samples 2 --seed $$seed \
-	        --out $(WORST)/mismatch_$$seed >> $(WORST)/mismatch.txt || exit 1; \
+	        --out $(WORST)/mismatch_$$seed >> $(WORST)/mismatch.txt; \
 	done
 	$(PYTHON) scripts/worst_sample.py $(WORST)/mismatch_* > $(WORST)/choice.txt
 	cat $(WORST)/choice.txt
-	signoff sim signoff/worst_mismatch.toml strike --corner ff_hot --samples 2 \
+	signoff sim signoff/worst_mismatch.toml strike --corner ff_hot --samples 2 --at strike_fc=200 \
 	    --seed $$(sed -n 's/^seed = //p' $(WORST)/choice.txt) \
 	    --out $(WORST)/strike > $(WORST)/strike.txt; \
 	    status=$$?; cat $(WORST)/strike.txt; exit $$status

@@ -1,14 +1,15 @@
 * ==============================================================================
 * strike_rig.spice    Strike schedule, supplies and judgement for strike decks
 * ==============================================================================
-* The including deck sets slot_NAME for every strike node and n_strikes;
-* strike_branch (1 for A, 2 for B) and strike_fc come from the run.
+* The including deck sets slot_NAME for every strike node, n_strikes and
+* gap_us, the time between strikes in us; strike_branch (1 for A, 2 for B)
+* and strike_fc come from the run.
 
 .include $ROOT/benches/rig.spice
 .include $ROOT/benches/strike_sources.spice
 
 .param t_first   = 0.5u
-.param t_gap     = 9u
+.param t_gap     = {gap_us * 1u}
 .param strike_pk = {strike_fc * 1f / 200p}
 .param pk_a      = {strike_branch == 1 ? strike_pk : 0}
 .param pk_b      = {strike_branch == 2 ? strike_pk : 0}

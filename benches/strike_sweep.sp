@@ -5,6 +5,7 @@ MOCIR strike sweep: one node raised then lowered
 
 * strike_node picks the node, in the order of scripts/gen_strikes.py.
 .param n_strikes    = 2
+.param gap_us       = 9
 .param slot_vinit   = {strike_node == 0 ? 0 : -1}
 .param slot_pg      = {strike_node == 1 ? 0 : -1}
 .param slot_a1      = {strike_node == 2 ? 0 : -1}

@@ -33,6 +33,13 @@ Vend t_end 0 {t_end}
 set num_threads=1
 set xtrtol=20
 save v(t_end) v(vout) v(iso_a) v(iso_b) v(vddd) v(xtop.vbuf_a) v(xtop.vbuf_b)
+
+* Solver
+* Sparse 1.3 in place of KLU for this deck: KLU has no absolute pivot
+* threshold, and on some mismatch samples its operating point failed
+* where Sparse 1.3 found one (design notes 1.32). Sparse runs this deck
+* about three times slower.
+option sparse
 tran 5n 2.3u
 
 * Run length

@@ -833,12 +833,14 @@ self-heating, and in that block run the extracted core's plain operating
 point failed at tt with the dummies on vss. The signoff run of the drawn
 core's configuration (a copy of this change, 2026-12-25) found no kit DRC
 error, matched the layout against the schematic, and read the extracted
-core's output after its 40 us start at 0.6000, 0.6037 and 0.6005 V at tt,
-ss_cold and ff_hot; the own kit-rule check found every N+ area within
+core's output after its 40 us start at 0.6005, 0.6037 and 0.6000 V at tt,
+ss_cold and ff_hot (as the 2-core CI run of d9c5bc3 printed them; an
+earlier copy of this note had tt and ff_hot the other way round); the own kit-rule check found every N+ area within
 18.4 um of a tie and the closest space beside a wide line 0.275 um against
-0.22 um. The drawing is 135 200 um2. The full-circuit benches still
-simulate the schematic: the extracted netlist holds neither the array's
-selft=0 nor the core's nodesets of section 1.21, and was not tried in them.
+0.22 um. The drawing is 135 200 um2. At this point the
+full-circuit benches still simulated the schematic, as the extracted
+netlist holds neither the array's selft=0 nor the core's nodesets of
+section 1.21; section 1.32 adds both and puts it in every bench.
 
 1.28 Window codes
 .................
@@ -1122,6 +1124,99 @@ converged; mismatch sample 16 reached its operating point only through
 ngspice's transient fallback, which the mismatch deck, an operating point
 alone, does not depend on. The supply_step runs that found no operating
 point are tt and ff_hot sample 16 (section 1.33).
+
+1.33 Operating points on KLU, and the 1 pC stop
+...............................................
+
+With the extracted core, supply_step at tt and ff_hot sample 16 had no
+operating point (section 1.32): Newton, gmin stepping, source stepping and
+ngspice's transient fallback all failed. Every one of the 120 mismatch
+and supply_step runs of that signoff run needed gmin stepping, because
+the first Newton iteration met a singular matrix (reported at the tap
+ladder's node d7, at vbuf_a and at PSP noise nodes). ngspice's KLU
+interface pivots on a relative threshold alone, with no absolute one;
+Sparse 1.3 has both. Operating-point copies of the tt sample 16 deck
+(plain ngspice, 2026-12-25) failed on KLU with each of: no nodesets,
+itl1 of 5000, pivrel 0.1 and 0.5, pivtol 1e-10, noopiter, gshunt 1e-12
+and 1e-10, and the sequencer's logic replaced by fixed sources. The same
+copy on Sparse 1.3 converged through gmin stepping, and so did the whole
+deck. On tt sample 1, which converges on both, the two solvers printed the
+same figures to every digit shown (spread 3.89542 mV, VOUT swing
+1.9167 mV), in 59 s on Sparse against 20 s on KLU.
+
+The table below gives the trials over the 90 supply_step runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Runs with no operating point (of 90)
+     - Run
+   * - none (KLU, extracted core)
+     - 2: tt 16, ff_hot 16
+     - signoff run of section 1.32
+   * - rshunt 1e12 in the deck (KLU)
+     - 1: ff_hot 8
+     - signoff sim of supply_step, 5 cores, 2026-12-25
+   * - Sparse 1.3 in the deck (option sparse before the transient)
+     - 0; no false isolation in any of the 90
+     - signoff sim of supply_step, 5 cores, 2026-12-25
+   * - a second transient on Sparse after a failed one on KLU
+     - not usable: the co-simulated sequencer did not start again (ngspice
+       sat 19 minutes with no CPU), and the first attempt's errors void
+       the run
+     - plain ngspice, tt sample 16
+   * - operating point on Sparse, then the transient on KLU
+     - not usable: the transient finds its own operating point afresh, on
+       KLU, and failed
+     - plain ngspice, tt sample 16
+
+supply_step now runs on Sparse 1.3; every other bench stays on KLU, whose
+operating points all converged in the signoff run of section 1.32. In the
+signoff run of the tree on Sparse (a copy, 6 cores, 2026-12-25) all 90
+supply_step runs gave a value and none a false isolation, but ss_cold
+sample 20 reached its operating point only through ngspice's transient
+fallback. A copy of that deck with an event print showed the cost: the
+d_source clock read Uu at 0 and had no event in the whole run, and both
+isolation outputs of the logic sat at 0, so that sample ran with the
+sequencer stopped (section 1.18 met the same at ss_cold). Its 0 is not a
+measurement; the sample is listed in signoff/pending. Mismatch sample 16
+also took the fallback; that deck is an operating point alone, with no
+clock in it.
+
+The 1 pC stretch run at tt on branch B stopped at 63.65 us with a
+timestep too small, 150 ns after its last strike had lowered B's load.
+A copy that saved every node from 63.3 us (the same deck and step cap)
+stopped at the same time. No saved value was NaN or infinite; over the
+last 5 ns branch B's high window comparator was regenerating (its second
+stage fell 0.28 V), and just before the stop ngspice reported a singular
+matrix at vbuf_a. The npn unit that ngspice named, x110 of core A, sat
+still. The same deck with rshunt 1e12 ran to its end (one strike met an
+unsettled circuit), so the stop follows KLU's pivoting as well. At ss_cold
+the 1 pC strikes stopped cores that were not back within the 9 us
+spacing, and 5 and 6 of the 8 strikes met an unsettled circuit, so that
+row had no value at tt or ss_cold; these six runs were also half of the
+strike bench's CPU. The 1 pC stretch runs now strike vinit alone, raised
+then lowered, 15 us apart; the 200 fC rows keep their four nodes at 9 us.
+In the signoff run of that tree every 1 pC strike met a settled circuit
+and none stopped a core; the peaks were 1.90, 1.69 and 1.85 mV at tt,
+ss_cold and ff_hot against the stretch row's 20 mV.
+
+1.34 Strike on the worst mismatch draw
+......................................
+
+make strike-worst-mismatch ran the mismatch bench on two samples of each
+of 15 draws at ff_hot (30 samples, seeds 1 to 15), and the largest branch
+difference was -14.66 mV, in the first sample of draw 11 (ngspice seed
+110001). The strike bench then ran at ff_hot, 200 fC, on both samples of
+that draw through signoff/worst_mismatch.toml (the tree of section 1.33,
+2026-12-25). On the worst sample the peak VOUT move was 5.72 mV with
+branch A struck and 5.57 mV with B struck, against 3.20 mV with no
+mismatch and the specification's 10 mV; every strike met a settled
+circuit, no core stopped, and VOUT was back within 1 mV 5.65 us after the
+worst strike. The other sample gave 3.25 and 3.18 mV. Design review
+finding R8's estimate, 2 mV of VOUT drift in 1 us for a pair 13 mV apart
+at ff_hot, is close to the 2.5 mV that the worst sample adds.
 
 2. Simulation rate
 ------------------
@@ -1525,6 +1620,25 @@ wall time on 8 cores. The final .ci/run of this change on a clean clone,
 with an empty HOME and nothing else on the 8 cores (2026-12-25, the strike
 bench on the sweep's worst nodes), took 32 minutes of wall time and 225
 minutes of CPU. The 2-core time was not measured for this tree.
+
+2.7 Two cores, the extracted core and Sparse
+............................................
+
+.ci/run on a clean clone of d9c5bc3 (schematic core, supply_step on KLU),
+pinned to 2 cores with taskset and an empty HOME (2026-12-25, other runs
+on the remaining 6 cores), exited 0 after 89.4 minutes of wall time and
+176 minutes of CPU, inside the 120 minutes allowed. From the start and
+end times of each run's files, the strike bench took 117 minutes of it,
+supply_step 16, skew 13 and startup 12.
+
+The signoff run of the extracted core on KLU (a copy, 6 cores, section
+1.32) spent 249 minutes in its runs, the strike bench 173 and supply_step
+23; several runs shared the cores with other work, so these sums are
+upper bounds. The runs on Sparse (section 1.33) made supply_step about
+three times dearer (59 s against 20 s for tt sample 1, run side by side on cores of their own), while the 1 pC stretch
+runs, now 30.5 us of vinit strikes in place of 72.5 us over four nodes,
+cost less. The signoff run of that tree on 6 cores took 39 minutes for its
+benches (2326 s).
 
 3. Seen and left alone
 ----------------------

@@ -179,18 +179,22 @@ that covers it. Figures name their run in the design notes.
      - blocks branch_mismatch_sigma, false_isolations
      - tap select by steered binary units, so no node lies between off
        switches (design notes 1.14, 1.15); npn array without self-heating
-       and nodesets of the core's running levels (design notes 1.21)
-     - mismatch and supply_step benches: all 30 mismatch samples converge;
-       4 of 90 supply_step samples still fail and are listed in
-       signoff/pending
+       and nodesets of the core's running levels (design notes 1.21), also
+       in the benches' copy of the extracted core (1.32); supply_step on
+       Sparse 1.3, where KLU's pivoting failed two samples (1.33)
+     - mismatch and supply_step benches: all 30 mismatch and all 90
+       supply_step samples converge (signoff sim of supply_step on Sparse
+       and signoff run of the extracted core, 2026-12-25)
    * - L3
      - Branch mismatch near 6 mV against 6 mV.
      - blocks branch_mismatch_sigma
      - not yet built: 128 + 128 npn array and larger amplifier and mirrors
        (two revised cores failed operating points in the macro, design
        notes 1.22)
-     - mismatch bench: 5.42 mV over 30 samples with the first cut's core,
-       within the 6 mV limit; the revision stays listed in signoff/pending
+     - mismatch bench: 5.62 mV over CI's 30 samples with the first cut's
+       core drawn and extracted, 5.17 mV on a second draw of 30 and
+       5.65 mV over the 60 (design notes 1.32), within the 6 mV limit; the
+       revision stays listed in signoff/pending
    * - L4
      - Both gates open with both trips and diff high: no rule closes either.
      - locks up the redundancy
@@ -225,8 +229,10 @@ that covers it. Figures name their run in the design notes.
        three more nodes, each from a settled circuit checked by the deck,
        with its own level, return and restart times
      - make strike-sweep, 90 runs, every strike settled and back, peaks
-       under 3 mV (design notes 1.31); the strike bench strikes vinit and
-       the sweep's three worst nodes, pg_filt, zero and load
+       under 3 mV (design notes 1.31, on the schematic core; not rerun on
+       the extracted core); the strike bench strikes vinit and the sweep's
+       three worst nodes, pg_filt, zero and load, at 200 fC, and vinit
+       alone in its 1 pC stretch runs (design notes 1.33)
    * - L8
      - No run with VDDA and VDDD apart.
      - risks function at split supplies

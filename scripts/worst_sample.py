@@ -8,7 +8,8 @@ Each folder given is one `signoff sim ... mismatch --seed S --out DIR`,
 named mismatch_S. The script reads branch_diff_mv from every run.log
 under DIR/spec/mismatch/, and prints the draw's seed, the sample and the
 figure of the largest absolute branch difference as `seed = S`,
-`sample = I` and `branch_diff_mv = X`. A run.log without the figure, a
+`sample_seed = N` (the number that signoff gives the run folder, the
+sample's ngspice seed) and `branch_diff_mv = X`. A run.log without the figure, a
 folder with no run, or a folder name without its seed stops it.
 """
 
@@ -55,7 +56,7 @@ def main():
     seed, sample, value = max(found, key=lambda d: abs(d[2]))
     print(f"samples_read = {len(found)}")
     print(f"seed = {seed}")
-    print(f"sample = {sample}")
+    print(f"sample_seed = {sample}")
     print(f"branch_diff_mv = {value:.3f}")
     return 0
 

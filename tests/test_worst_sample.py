@@ -32,7 +32,7 @@ def test_largest_absolute_difference_wins(tmp_path):
     assert proc.returncode == 0, proc.stderr
     assert "samples_read = 4" in proc.stdout
     assert "seed = 3" in proc.stdout
-    assert "sample = 2" in proc.stdout
+    assert "sample_seed = 2" in proc.stdout
     assert "branch_diff_mv = -9.250" in proc.stdout
 
 

@@ -24,40 +24,42 @@ branches (a supply step, start-up) isolates nothing.
 
 ## Results
 
-Every figure below is from the final CI run of this issue's stop
-(.ci/run on a clean clone of commit 86a7dca, 8 cores, 2026-12-25): the
-macro's rows from the schematic, the bgr_core row from its drawn and
-extracted layout. The second mismatch draw is from signoff sim with
---samples 60 on a copy of the tree (design notes 1.30). The sequencer runs as event-driven logic in every
-full-circuit bench but the supply bench. "no op" counts the runs whose
-operating point failed, from which signoff takes no value (design notes,
-1.21). Where a cell is blank the run gave a value between the two corners
-shown, not copied here.
+Every figure below is from the signoff run of this tree on a copy
+(`signoff run signoff/mocir.toml`, 6 cores, 2026-12-25; design notes
+1.32 and 1.33). In every bench bgr_core is the drawn core's extracted
+netlist (Magic's capacitance, with the schematic's selft=0 and nodesets
+added); the other cells are schematics, so signoff calls each row "met
+on the schematic". The bgr_core row is from signoff/bgr_core.toml, the
+drawn core alone, in the 2-core CI run of d9c5bc3 (design notes 2.7);
+the drawing and its schematic have not changed since. The sequencer runs as event-driven logic in every
+full-circuit bench but the supply bench. Where a cell is blank the run
+gave a value between the two corners shown, not copied here.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, strike to isolation | at most 50 ns | 32.1 ns | | | met |
-| function, strike to isolation | at most 50 ns | | 38.2 ns | 30.1 ns | met |
-| strike_peak, 200 fC, vinit and the sweep's three worst nodes, both signs | at most 10 mV | 1.93 mV | 2.26 mV | 2.98 mV | met |
-| tc_box | at most 50 ppm/C | 14.4 | 26.9 | 19.5 | met |
-| branch_mismatch_sigma, 30 samples | at most 6 mV | 5.42 mV (6.52 mV on a second draw of 30, 6.13 mV over 60) | | | met at CI's seeds; second draw listed |
-| false_isolations, 90 samples | 0 | 1 no op | 3 no op | none | pending |
-| psrr_10k | at least 40 dB | 57.9 dB | 44.2 dB | 55.6 dB | met |
-| core_settle | at most 20 us | 9.74 us | 14.20 us | 11.69 us | met |
-| supply_current | at most 250 uA | 167.6 uA | | | met |
-| core_loop_pm | at least 45 deg | 59.5 | 58.5 | 51.1 | met |
-| buffer_loop_pm | at least 45 deg | 68.9 | 65.5 | 67.4 | met |
-| buffer_gain_margin (own) | at least 10 dB | 7.39 dB | 7.51 dB | 7.07 dB | pending |
+| function_tt, strike to isolation | at most 50 ns | 32.6 ns | | | met |
+| function, strike to isolation | at most 50 ns | | 38.7 ns | 30.5 ns | met |
+| strike_peak, 200 fC, vinit and the sweep's three worst nodes, both signs | at most 10 mV | 1.93 mV | 2.19 mV | 3.20 mV | met |
+| tc_box | at most 50 ppm/C | 14.9 | 29.9 | 20.7 | met |
+| branch_mismatch_sigma, 30 samples | at most 6 mV | 5.62 mV (5.17 mV on a second draw of 30, 5.65 mV over 60) | | | met |
+| false_isolations, 90 samples | 0 | 0 | 0 (sample 20 ran with the clock stopped, listed) | 0 | met |
+| psrr_10k | at least 40 dB | 56.0 dB | 44.0 dB | 56.0 dB | met |
+| core_settle | at most 20 us | 8.92 us | 11.36 us | 11.70 us | met |
+| supply_current | at most 250 uA | 163.8 uA | | | met |
+| core_loop_pm | at least 45 deg | 55.7 | 55.0 | 48.1 | met |
+| buffer_loop_pm | at least 45 deg | 69.3 | 65.8 | 67.8 | met |
+| buffer_gain_margin (own) | at least 10 dB | 7.40 dB | 7.52 dB | 7.08 dB | pending, three recorded attempts |
 | buffer_crossings, buffer_step_rise and _fall (own) | 1, 1, 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met |
 | startup_skew rows (own), each core held down in turn | isolated, connected, 2 closed, 2 mV, 16 mV | met | met | met | met |
-| both_open rows (own), release after 64 cycles | both open, 63 to 66 cycles, 2 closed | 1, 63.9, 2 | | | met |
-| strike_1pc_peak (stretch) | at most 20 mV | 2.01 mV (B); A stopped at 9.51 us | strikes unsettled and a core not back, both branches | 1.87, 1.85 mV | printed; listed |
-| psrr_10k_stretch (stretch) | at least 50 dB | 57.9 dB | 44.2 dB | 55.6 dB | printed |
-| bgr_core drawn: DRC, own kit rules, LVS, extracted core output | 0, 0, match, 0.57 to 0.63 V | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; match; 0.6000 V | 0.6037 V | 0.6005 V | met; the benches still use the schematic |
+| both_open rows (own), release after 64 cycles | both open, 63 to 66 cycles, 2 closed | 1, 63.0, 2 | | | met |
+| strike_1pc_peak (stretch), vinit, both signs | at most 20 mV | 1.90 mV | 1.69 mV | 1.85 mV | met |
+| psrr_10k_stretch (stretch) | at least 50 dB | 56.0 dB | 44.0 dB | 56.0 dB | printed, missed at ss_cold |
+| bgr_core drawn: DRC, own kit rules, LVS, extracted core output | 0, 0, match, 0.57 to 0.63 V | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; match; 0.6005 V | 0.6037 V | 0.6000 V | met |
 | model, logic and flow rows | | | | | not built |
 
-In the false_isolations row the samples that converged (29 at tt, 27 at
-ss_cold, 30 at ff_hot) show no false isolation.
+The strike bench at ff_hot on the worst of 30 mismatch samples (branch
+difference -14.66 mV) gave 5.72 mV (make strike-worst-mismatch, design
+notes 1.34).
 
 ## Commands
 
@@ -95,9 +97,18 @@ signoff/crossings.toml (a configuration used by this target only):
 
     make crossings
 
-CI (.ci/run on a clean clone) took 32 minutes on 8 cores; CI on 2 cores
-was not measured for this tree (design notes, section 2.6; listed in
-signoff/pending). The drawn core and its own kit-rule check build with
+The function deck at window codes 0 to 4 with its two strikes 6 us apart,
+so that the struck gate can reclose between them, and the strike bench at
+ff_hot on the mismatch sample with the largest branch difference out of 15
+draws of two (through signoff/worst_mismatch.toml, used by this target
+only):
+
+    make window-codes-narrow
+    make strike-worst-mismatch
+
+CI (.ci/run on a clean clone) of the tree before the extracted core took
+29 to 32 minutes on 8 cores and 89 minutes on 2 cores (design notes,
+sections 2.6 and 2.7). The drawn core and its own kit-rule check build with
 
     make layout
 
@@ -119,7 +130,7 @@ CI installs pytest and klayout from PyPI for the unit tests and the own kit-rule
 | layout/ | the klayout.db script that draws bgr_core and a picture of the result |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice testbenches, one per signoff bench, and the rig they share |
-| scripts/ | synthesis script, netlist writers, cell-model and clock writers for the event-driven sequencer, strike source writer, own kit-rule check |
+| scripts/ | synthesis script, netlist writers, cell-model and clock writers for the event-driven sequencer, strike source writer, own kit-rule check, the benches' copy of the extracted core, the worst mismatch draw's choice |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | doc/ | design review table and design notes (the datasheet is not written yet) |
 | tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
