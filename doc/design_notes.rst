@@ -1180,7 +1180,11 @@ fallback. A copy of that deck with an event print showed the cost: the
 d_source clock read Uu at 0 and had no event in the whole run, and both
 isolation outputs of the logic sat at 0, so that sample ran with the
 sequencer stopped (section 1.18 met the same at ss_cold). Its 0 is not a
-measurement; the sample is listed in signoff/pending. Mismatch sample 16
+measurement; the sample is listed in signoff/pending. The same copy with
+rshunt 1e12 beside Sparse (plain ngspice, 2026-12-25) found its operating
+point by gmin stepping and ran with the clock live (an edge every
+31.25 ns, 0 false isolations, spread 1.62 mV); that pair has not been
+run over the other 89 samples. Mismatch sample 16
 also took the fallback; that deck is an operating point alone, with no
 clock in it.
 
@@ -1217,6 +1221,48 @@ circuit, no core stopped, and VOUT was back within 1 mV 5.65 us after the
 worst strike. The other sample gave 3.25 and 3.18 mV. Design review
 finding R8's estimate, 2 mV of VOUT drift in 1 us for a pair 13 mV apart
 at ff_hot, is close to the 2.5 mV that the worst sample adds.
+
+1.35 Narrow window codes with strikes far apart
+...............................................
+
+make window-codes-narrow ran the function deck at window codes 0 to 4
+with its second strike moved from 2.5 to 6.5 us and the run to 12.5 us,
+at tt and ss_cold, with the extracted core (the tree of section 1.33,
+2026-12-25). Every run found its operating point without the transient
+fallback, nothing tripped before the first strike, branch B's gate never
+opened, and both strikes of every run were isolated and reclosed. The
+table below gives, per code, the slower strike-to-isolation time, the
+time from the raised strike to the struck branch's return into its
+window, the two reclose times after that return, and the peak VOUT move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code (W)
+     - tt: isolation, back in window, reclose, peak
+     - ss_cold: isolation, back in window, reclose, peak
+   * - 0 (2 mV)
+     - 12.6 ns; 3.18 us; 522 and 546 ns; 0.19 mV
+     - 13.1 ns; 3.90 us; 546 and 553 ns; 0.14 mV
+   * - 1 (4 mV)
+     - 14.4 ns; 2.20 us; 562 and 545 ns; 0.40 mV
+     - 14.8 ns; 2.67 us; 525 and 536 ns; 0.37 mV
+   * - 2 (6 mV)
+     - 15.9 ns; 1.69 us; 506 and 557 ns; 0.66 mV
+     - 16.4 ns; 2.06 us; 511 and 546 ns; 0.60 mV
+   * - 3 (8 mV)
+     - 17.6 ns; 1.35 us; 537 and 529 ns; 0.89 mV
+     - 18.1 ns; 1.65 us; 553 and 534 ns; 0.81 mV
+   * - 4 (10 mV)
+     - 19.4 ns; 1.09 us; 546 and 541 ns; 1.12 mV
+     - 19.8 ns; 1.34 us; 543 and 540 ns; 1.03 mV
+
+At codes 0 to 2 the struck branch needs 1.7 to 3.9 us to come back within
+its window, which is why the function deck's second strike, 2 us after
+the first, met the gate still open (section 1.28); no healthy branch
+stayed isolated. Code 4, which had no operating point on the schematic
+core, converged here. The full run over all 16 codes (section 1.28) was on
+the schematic core and has not been rerun on the extracted one.
 
 2. Simulation rate
 ------------------
