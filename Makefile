@@ -9,7 +9,7 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes-decks window-codes window-codes-narrow strike-sweep supply-step-branch crossings strike-worst-mismatch clean
+.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes-decks window-codes window-codes-narrow strike-sweep core-restart supply-step-branch crossings strike-worst-mismatch clean
 
 all: seq logic cells layout pex
 
@@ -156,6 +156,15 @@ strike-sweep: all
 	    --at strike_branch=$(SWEEP_BRANCHES) --at strike_fc=200 \
 	    --out $(RECORDS)/strike_sweep > $(RECORDS)/strike_sweep.txt; \
 	    status=$$?; cat $(RECORDS)/strike_sweep.txt; exit $$status
+
+# Record: restart of a stopped core
+# One core and its buffer, the mirror gate held at VDDA and released, at
+# every corner.
+core-restart: all
+	mkdir -p $(RECORDS)
+	signoff sim signoff/mocir.toml core_restart --corner tt,ss_cold,ff_hot \
+	    --out $(RECORDS)/core_restart > $(RECORDS)/core_restart.txt; \
+	    status=$$?; cat $(RECORDS)/core_restart.txt; exit $$status
 
 # Record: one branch through the supply step
 # The core's and buffer's largest step per edge, one branch and no

@@ -1264,6 +1264,168 @@ stayed isolated. Code 4, which had no operating point on the schematic
 core, converged here. The full run over all 16 codes (section 1.28) was on
 the schematic core and has not been rerun on the extracted one.
 
+1.36 Restart of a stopped core
+..............................
+
+The plan asks that the start-up leg restart a stopped core within 1 us
+(architecture section 3, review findings R8 and L10); the skew bench
+measured 5.6 us in the macro (section 1.16). The new record bench
+benches/core_restart.sp runs one core and its buffer alone, holds the
+mirror gate at VDDA through 1 kohm from 0.1 us, as the skew bench does,
+cuts the hold in 10 ns at 3 us, and prints the time to the running flag's
+return and to vinit's return within 1 % of its final level (make
+core-restart). On the extracted core (signoff sim, 2026-12-25) it gave
+4.88, 4.52 and 4.92 us at tt, ss_cold and ff_hot, with the running flag
+back after 0.18 to 0.21 us.
+
+Plain ngspice runs of a scratch form of that deck (the schematic core, no
+load on the buffer, 2026-12-25) showed where the time goes at tt. The core
+conducts again 0.15 us after the cut, but nbias, which feeds the
+amplifier's tail and its output sink, follows the core's own current
+through the 200 ns mirror-gate filter, and leg2, held down by the start-up
+pull-down and loaded by Q2, lags leg1. For about 1 us the second stage's
+PMOS outdrives the weak sink and pg rises again to 0.74 V, so vinit stalls
+near 0.25 V until about 4 us. From there vinit's own 1 us filter (R3 with the
+6 pF capacitor that holds supply edges off it) needs several time
+constants to come within 1 %. The attempts below were run on that scratch
+deck with copies of the schematic core; "vinit moved" is the settled
+level's change against the core as drawn, at the corner where it was
+largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Restart tt, ss_cold, ff_hot (us)
+     - Cost
+   * - core as drawn
+     - 5.04, 4.89, 4.84
+     - none
+   * - 1: vinit's filter faster: XMP3 twice as wide and R3 half as long;
+       four times and a quarter
+     - 1.86, 2.77, 2.78; 2.94, 2.90, 3.62
+     - the faster filter passes more of a supply edge: one branch's core
+       moved 4.83 and 4.99 mV on the falling and returning edges at
+       ff_hot against 4.44 and 4.88 mV (supply_step_branch, signoff sim on
+       a copy with the schematic core); a new resistor and mirror layout
+   * - 2: start-up pull-downs on pg and leg2 at 1/1 um (or 1/3 um), and
+       the start-up request held until vinit is higher (XMU8 at 0.3/4 um
+       or 0.5/2 um)
+     - 2.29, 2.62, 1.86 (1/1 um with XMU8 at 0.3/4 um); 2.90 to 4.72 for
+       the milder forms
+     - the pull-down on leg2 leaks out of the loop at 125 C: vinit moved
+       by +6.9 mV at ff_hot (+2.0 to +4.2 mV for the milder forms)
+   * - 3: the pull-down on pg alone stronger (1/1 um or 2/1 um), with or
+       without the longer hold
+     - 2.65, 7.25, 2.80 at best; 4.14, over 10.6, 1.64 for 2/1 um alone
+     - the core rings after the release at ss_cold and takes 6 to 11 us;
+       vinit moved by up to +0.9 mV at ff_hot
+
+None reaches 1 us, and each that comes closer costs a figure that the
+specification or the plan holds: the filter that makes the restart slow is
+the one that keeps supply edges off vinit, and a stronger start-up
+pull-down on leg2 leaks out of the loop at 125 C. The core as drawn is
+kept, and core_restart_time stays listed with these three attempts.
+
+1.37 Buffer slew and bandwidth
+..............................
+
+The plan asks of ugbuf a rising slew of 4 V/us and a GBW of 10 MHz at every
+corner; the first cut's buffer gives 3.17 V/us at ss_cold and 7.5 to
+8.4 MHz. The rising slew is the tail current into the Miller capacitor.
+Each attempt below changed the buffer alone and ran the stability and
+buffer_step benches at tt, ss_cold and ff_hot (signoff sim on copies of the
+tree with the schematic core, 2026-12-25); "offset" is buffer_step's
+systematic offset, the largest of the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - Slew at ss_cold (V/us)
+     - GBW tt, ss_cold, ff_hot (MHz)
+     - Gain margin tt, ss_cold, ff_hot (dB)
+     - Offset (mV)
+   * - first cut, tail 6 uA, Miller capacitor 1.3 pF
+     - 3.17
+     - 8.37, 7.53, 7.91
+     - 7.39, 7.51, 7.07
+     - 0.26
+   * - 1: tail 8 uA
+     - 3.81
+     - 10.02, 8.79, 9.52
+     - 7.16, 7.33, 6.86
+     - 0.59
+   * - 2: tail 8 uA, Miller capacitor 32 um square (about 1.6 pF)
+     - 3.50
+     - 8.31, 7.36, 7.86
+     - 7.70, 7.80, 7.45
+     - 0.59
+   * - 3: tail 10 uA
+     - 4.34
+     - 11.43, 9.84, 10.91
+     - 7.01, 7.25, 6.72
+     - 1.13
+
+Only the 10 uA tail meets the slew, and it still misses 10 MHz at ss_cold;
+each step of tail current costs gain margin, which the specification's
+buffer_gain_margin row already misses (section 1.17), because the
+non-dominant pole at cp stays where it is while the GBW rises, and it
+raises the systematic offset about fourfold, as the cascode bias replica no longer
+sits at the pair's current density. The larger capacitor buys back
+0.4 dB of margin and the slew with it. With 10 uA the small steps at
+ss_cold and ff_hot also left the 1 % band once each way (the rows allow
+one). The first cut's buffer is kept, and buffer_slew_offset stays listed
+with these three attempts.
+
+1.38 Supply edge budget
+.......................
+
+One branch through the supply edges (section 1.26) missed the plan's
+shares at ff_hot: the core moved 4.44 and 4.88 mV on the falling and
+returning edges against 4 mV, and the buffer's own error 3.02 mV on the
+falling edge against 3 mV. Each attempt below ran supply_step_branch and
+the stability deck at tt, ss_cold and ff_hot (signoff sim on copies of the
+tree with the schematic core, 2026-12-25); the table gives the ff_hot
+figures, where the misses are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Core, falling / returning (mV)
+     - Buffer's own error, falling (mV)
+     - Other figures
+   * - core and buffer as drawn
+     - 4.44 / 4.88
+     - 3.02
+     - core phase margin 51.1 deg, buffer gain margin 7.07 dB
+   * - 1: vinit's capacitor 72, 76 and 80 um square (about 7.6, 8.5 and
+       9.4 pF, from 6 pF)
+     - 3.65 / 4.03; 3.33 / 3.67; 3.05 / 3.35
+     - 3.06; 3.08; 3.10
+     - at 76 um the core's share is met at every corner (2.91 and 2.81 mV
+       at tt and ss_cold); the filter grows from 1.0 to 1.4 us
+   * - 2: a capacitor from pg to VDDA (about 0.6 and 1.2 pF), so that the
+       mirror gates follow the edge
+     - 4.43 / 4.91; 4.43 / 4.94
+     - 3.02
+     - core phase margin 49.6 and 48.2 deg
+   * - 3: the buffer's output-stage gate x tied to VDDA by about 50 and
+       100 fF; XM8 3 um wide in place of 4
+     - 4.44 / 4.88
+     - 3.03; 3.05 (3.19 on the returning edge); 4.77
+     - buffer gain margin 5.97 and 5.46 dB with the capacitors
+
+The core's move does not come through the mirror gate (attempt 2 changed
+nothing), and the only thing that holds it is vinit's filter, the same
+filter that makes a stopped core's restart slow (section 1.36) and sets
+how long VOUT takes to come back after a vinit strike. A capacitor of
+about 8.5 pF meets the core's share, but was not kept: it makes both of
+those longer, and the figure the budget serves, false_isolations, is 0 in
+every supply_step run. No attempt brought the buffer's own error under
+3 mV. supply_edge_budget stays listed with these three attempts.
+
 2. Simulation rate
 ------------------
 

@@ -92,6 +92,12 @@ core's and buffer's largest step per edge at every corner:
 
     make supply-step-branch
 
+One core and its buffer, stopped by a hold on the mirror gate and
+released, print the time to the running flag's return and to vinit's
+return within 1 % at every corner:
+
+    make core-restart
+
 Each block's shortest bench at the crossing corners of
 signoff/crossings.toml (a configuration used by this target only):
 
