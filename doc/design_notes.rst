@@ -1426,6 +1426,18 @@ those longer, and the figure the budget serves, false_isolations, is 0 in
 every supply_step run. No attempt brought the buffer's own error under
 3 mV. supply_edge_budget stays listed with these three attempts.
 
+make supply-step-branch on the extracted core (2026-12-25) moved more than
+the schematic: the core 2.48 / 5.35 / 2.97 mV at tt, 4.05 / 4.87 /
+0.97 mV at ss_cold and 6.05 and 6.81 mV on the falling and returning
+edges at ff_hot, so the core's share is now missed at every corner; the
+buffer's own error was 1.86, 1.83 and 3.00 mV on the falling edge, within
+its 3 mV. The extraction couples 27.7 fF from VDDA into leg1 and 3.9 fF
+into leg2. A fourth attempt added 24 fF from leg2 to VDDA in a copy of the
+extracted netlist, to balance them: the core's move fell to 4.93 mV at
+tt, 4.31 mV at ss_cold and 5.91 and 6.18 mV at ff_hot, so the imbalance
+is a small part of it; the rest was not traced, and the layout was not
+changed for it.
+
 2. Simulation rate
 ------------------
 
