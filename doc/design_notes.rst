@@ -1438,6 +1438,93 @@ tt, 4.31 mV at ss_cold and 5.91 and 6.18 mV at ff_hot, so the imbalance
 is a small part of it; the rest was not traced, and the layout was not
 changed for it.
 
+1.39 Strike sweep on the extracted core
+.......................................
+
+make strike-sweep ran again once the benches took the extracted core: the
+same 90 runs as section 1.31 (15 nodes, both signs, both branches, 200 fC,
+at tt, ss_cold and ff_hot) on the tree of section 1.35 (2026-12-25, 73
+minutes on 6 cores shared with other runs). Every strike met a settled
+circuit, VOUT and every core came back, no core stopped, and no run took
+the transient fallback. The table below gives, per node, the larger peak
+VOUT move over both signs and both branches and the longer time for VOUT
+to come back within 1 mV, as in section 1.31.
+
+.. list-table::
+   :header-rows: 1
+   * - Node
+     - tt: peak (mV), VOUT back within 1 mV (us)
+     - ss_cold
+     - ff_hot
+   * - vinit
+     - 1.89, 4.5
+     - 1.75, 5.5
+     - 1.91, 3.8
+   * - pg
+     - 0.94, 0.0
+     - 0.59, 0.0
+     - 1.48, 0.8
+   * - a1
+     - 1.88, 6.0
+     - 2.08, 7.0
+     - 2.06, 4.9
+   * - load
+     - 1.93, 5.0
+     - 2.19, 5.9
+     - 1.83, 4.6
+   * - tail
+     - 1.12, 1.9
+     - 0.98, 0.0
+     - 1.51, 1.9
+   * - leg1
+     - 1.71, 4.7
+     - 1.67, 6.5
+     - 1.94, 3.5
+   * - leg2
+     - 2.01, 5.0
+     - 1.88, 6.2
+     - 1.63, 4.1
+   * - zero
+     - 0.81, 0.0
+     - 0.95, 0.0
+     - 1.40, 2.0
+   * - sink
+     - 0.50, 0.0
+     - 0.29, 0.0
+     - 0.82, 0.0
+   * - casc
+     - 1.21, 0.6
+     - 0.93, 0.0
+     - 1.36, 0.7
+   * - nbias
+     - 1.29, 0.0
+     - 1.32, 0.0
+     - 1.48, 2.2
+   * - pg_filt
+     - 1.68, 4.4
+     - 1.35, 4.5
+     - 3.20, 4.3
+   * - x
+     - 0.63, 0.0
+     - 0.44, 0.0
+     - 0.91, 0.0
+   * - cp
+     - 0.60, 0.0
+     - 0.41, 0.0
+     - 0.87, 0.0
+   * - out
+     - 0.46, 0.0
+     - 0.38, 0.0
+     - 0.53, 0.0
+
+The two branches agree within 0.2 mV, and every peak is under 3.3 mV
+against the specification's 10 mV. The strike on a1 at ss_cold, which
+stopped the schematic core for 3.4 us, no longer stops the extracted one.
+Besides vinit the worst nodes are now pg_filt (3.20 mV at ff_hot), load
+(2.19 mV at ss_cold) and a1 (2.08 mV at ss_cold), ahead of leg2 (2.01 mV
+at tt); zero, third on the schematic core, fell to 1.40 mV. The CI strike
+bench therefore strikes a1 in place of zero, with the same schedule.
+
 2. Simulation rate
 ------------------
 

@@ -229,9 +229,10 @@ that covers it. Figures name their run in the design notes.
        three more nodes, each from a settled circuit checked by the deck,
        with its own level, return and restart times
      - make strike-sweep, 90 runs, every strike settled and back, peaks
-       under 3 mV (design notes 1.31, on the schematic core; not rerun on
-       the extracted core); the strike bench strikes vinit and the sweep's
-       three worst nodes, pg_filt, zero and load, at 200 fC, and vinit
+       under 3 mV on the schematic core (design notes 1.31) and under
+       3.3 mV on the extracted core, with no core stopped (design notes
+       1.39); the strike bench strikes vinit and the extracted core's
+       three worst nodes, pg_filt, load and a1, at 200 fC, and vinit
        alone in its 1 pC stretch runs (design notes 1.33)
    * - L8
      - No run with VDDA and VDDD apart.
@@ -245,8 +246,12 @@ that covers it. Figures name their run in the design notes.
        slows the restart.
      - risks core_loop_pm, psrr_10k, core_settle
      - not yet built (see L3); twice the area needed a 7 pF Miller
-       capacitor and a longer RZ to keep 50 deg (design notes 1.22)
-     - listed in signoff/pending
+       capacitor and a longer RZ to keep 50 deg (design notes 1.22); the
+       start-up pull-downs resized and vinit's filter made faster in three
+       recorded attempts at the restart, none kept (design notes 1.36)
+     - make core-restart: a stopped extracted core is back within 1 % in
+       4.5 to 4.9 us against 1 us; core_revision and core_restart_time
+       listed in signoff/pending
    * - L12
      - CI on 2 cores over 120 minutes.
      - fails CI's limit on 2 cores
