@@ -1525,6 +1525,98 @@ Besides vinit the worst nodes are now pg_filt (3.20 mV at ff_hot), load
 at tt); zero, third on the schematic core, fell to 1.40 mV. The CI strike
 bench therefore strikes a1 in place of zero, with the same schedule.
 
+1.40 Window codes on the extracted core
+.......................................
+
+make window-codes ran again on the extracted core (the 32 runs of section
+1.28: codes 0 to 15 at tt and ss_cold, a 200 fC vinit strike on branch A
+raised at 0.5 us and lowered at 2.5 us, run to 4.5 us; tree of section
+1.35, 2026-12-25). Every operating point converged without the transient
+fallback, both gates were closed before the strike at every code, and
+branch B's gate never opened, so nothing tripped without a strike and no
+healthy branch was isolated. The table below groups the codes by what the
+strikes did; times are from strike to isolation and from the branch's
+return into its window to the gate's reclose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes (W)
+     - tt
+     - ss_cold
+   * - 0 to 2 (2 to 6 mV); at ss_cold also 3
+     - raised strike isolated in 12 to 16 ns; the gate still open at
+       4.5 us, as the branch had not come back into its narrow window
+       (it does with the strikes 6 us apart, section 1.35); peak 0.14 to
+       0.17 mV
+     - the same, 13 to 18 ns; peak 0.11 to 0.15 mV
+   * - 3 to 9 at tt, 4 to 8 at ss_cold
+     - both strikes isolated and reclosed; isolation 20.9, 22.9, 25.3,
+       28.3, 32.6, 39.3 and 54.7 ns at codes 3 to 9; reclose 505 to
+       561 ns; peak 0.25 to 2.43 mV
+     - both isolated and reclosed; 25.7, 28.8, 32.8, 38.7 and 49.0 ns at
+       codes 4 to 8; reclose 503 to 549 ns; peak 0.35 to 1.78 mV
+   * - 10 at tt, 9 and 10 at ss_cold
+     - raised strike isolated (69.7 ns) and reclosed after 513 ns; the
+       lowered strike moved the branch less than the window and was not
+       isolated; peak 3.04 mV
+     - the same; peak 2.60 and 2.49 mV
+   * - 11 to 15 (24 to 32 mV)
+     - neither strike leaves the window, nothing isolated; peak 4.97 mV
+     - the same; peak 4.41 mV
+
+The strike-to-isolation time passes the function row's 50 ns at code 9 at
+tt (54.7 ns) and at code 10; the row is judged at code 7. At codes 11 to
+15 a 200 fC vinit strike is not isolated, and VOUT moved 4.97 mV at tt
+and 4.41 mV at ss_cold, under the specification's 10 mV. The codes at which
+the strike was isolated and its gate reclosed within the run are 3 to 9 at
+tt and 4 to 8 at ss_cold, and 0 to 4 at both with the strikes 6 us apart
+(section 1.35). The ss_cold code 9 and tt code 4 runs, which had no
+operating point on the schematic core, converged here.
+
+1.41 Crossings on the extracted core
+....................................
+
+make crossings ran again on the extracted core (tree of section 1.35,
+2026-12-25). Every operating point converged, including the function deck
+at ff_cold and the stability deck at ss_cold_bcs, which had none on the
+schematic core. The table below gives what missed a limit of the
+specification or a share of the plan's supply budget (4 mV core, 3 mV
+buffer per edge); every other figure of these benches met its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Miss
+   * - ss_hot
+     - psrr_10k 34.7 dB against 40; function isolation 56.1 ns on the
+       lowered strike against 50 (46.6 ns raised); supply edge: core 5.39
+       and 7.42 mV, buffer's own error 3.09 and 4.32 mV
+   * - ff_cold
+     - core loop phase margin 40.3 deg against 45; supply edge: core 4.47
+       and 4.59 mV
+   * - ss_cold_bcs
+     - core loop phase margin 44.4 deg against 45; supply edge: core 4.52
+       and 5.32 mV
+   * - ff_hot_wcs
+     - tc_box 55.5 ppm/C against 50; function isolation 53.8 ns on the
+       raised strike, and the lowered strike not isolated (VOUT moved
+       2.63 mV); supply edge: core 5.41 and 6.67 mV, buffer's own error
+       3.86 mV
+   * - vdda_low
+     - supply edge: core 4.74 and 5.62 mV; the function deck isolated both
+       strikes in 26.9 and 30.8 ns and reclosed them
+   * - vdda_high
+     - supply edge: core 4.97 and 5.37 mV; function 28.7 and 35.0 ns,
+       both reclosed
+
+Against the schematic core (section 1.29), ss_hot's function time fell
+under 50 ns on the raised strike, and the core loop now misses its margin
+at ss_cold_bcs as well as at ff_cold, by 0.6 and 4.7 deg. No block was
+mended for these corners, which are the plan's crossings and not the
+specification's three; the misses stay listed in signoff/pending.
+
 2. Simulation rate
 ------------------
 
