@@ -239,7 +239,8 @@ that covers it. Figures name their run in the design notes.
      - risks function at split supplies
      - crossing corners vdda_low and vdda_high in signoff/crossings.toml
      - make crossings: no trip without a strike and both strikes isolated
-       and reclosed either way (design notes 1.29); the other crossing
+       and reclosed either way, on the schematic core (design notes 1.29)
+       and on the extracted core (design notes 1.41); the other crossing
        corners' misses are listed in signoff/pending
    * - L10
      - Four times the amplifier area puts a pole under the crossover and
