@@ -38,9 +38,11 @@ save v(t_end) v(vout) v(iso_a) v(iso_b) v(vddd) v(xtop.vbuf_a) v(xtop.vbuf_b)
 * Sparse 1.3 in place of KLU for this deck: KLU has no absolute pivot
 * threshold, and on some mismatch samples its operating point failed
 * where Sparse 1.3 found one (design notes 1.32). Sparse runs this deck
-* about three times slower.
-option sparse
-tran 5n 2.3u
+* about three times slower, so the direct Newton search stops after 50
+* iterations, where gmin stepping takes over, and the step is capped at
+* 20 ns rather than the print step (design notes 1.42).
+option sparse itl1=50
+tran 5n 2.3u 0 20n
 
 * Run length
 * A run that ngspice ended early prints where it stopped and no figure.

@@ -1617,6 +1617,55 @@ at ss_cold_bcs as well as at ff_cold, by 0.6 and 4.7 deg. No block was
 mended for these corners, which are the plan's crossings and not the
 specification's three; the misses stay listed in signoff/pending.
 
+1.42 Cost of the supply step on Sparse
+......................................
+
+The 2-core CI of the tree of section 1.35 (section 2.8) ran past
+120 minutes, and supply_step's 90 runs on Sparse took 55 minutes of it.
+A plain ngspice run of one of its decks (tt sample 1) spent 26.5 s of
+about 55 s in the operating point, which takes 500 Newton iterations
+before gmin stepping; KLU finds the same operating point in 5.4 s. The
+trials below ran supply_step at tt, ss_cold and ff_hot with 30 samples
+each (signoff sim on copies of the tree, 2026-12-25, other runs on the
+same cores), to find a deck that converges at every sample without the
+transient fallback, whose stopped clock section 1.33 describes, and costs
+less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Runs without a value, runs through the fallback
+     - Mean run
+   * - Sparse (the tree's deck)
+     - none; ss_cold sample 20
+     - 55 s (59 s alone, section 2.7)
+   * - 1: Sparse with rshunt 1e12
+     - tt sample 6 not finished in 30 minutes; ss_cold samples 4 and 9
+     - not comparable (run at low priority)
+   * - 2: KLU with rshunt 1e12
+     - ff_hot sample 8 (no operating point); none
+     - 17 s
+   * - 3: KLU with rshunt 1e12 and a nodeset of 0.33 V on nbias (tt and
+       ff_hot, samples 1 to 16)
+     - ff_hot sample 15 (no operating point); none
+     - 17 s
+   * - 4: Sparse, 50 Newton iterations before gmin stepping, step capped
+       at 20 ns
+     - none; ss_cold sample 20
+     - 42 s
+
+In the runs that found no operating point on KLU, the first node that
+KLU named singular was the shared pair's comparator tail (ff_hot sample
+8) and the node inside core A's start-up leak stack (ff_hot sample 15),
+both nodes fed by very small conductances at the start of the Newton
+search; they were not traced further. The step cap alone (tt samples 1
+and 2) changed no printed figure by more than 0.001 mV and took 85 s
+against 110 s. supply_step now runs the fourth deck: every one of the 90
+runs gives a value with no false isolation, and ss_cold sample 20 still
+reaches its operating point only through the fallback, as before, so
+supply_step_fallback_clock stays listed with these attempts.
+
 2. Simulation rate
 ------------------
 
@@ -2038,6 +2087,21 @@ three times dearer (59 s against 20 s for tt sample 1, run side by side on cores
 runs, now 30.5 us of vinit strikes in place of 72.5 us over four nodes,
 cost less. The signoff run of that tree on 6 cores took 39 minutes for its
 benches (2326 s).
+
+2.8 Two cores with Sparse
+.........................
+
+.ci/run on a clean clone of the tree of section 1.35, pinned to 2 cores
+with taskset and an empty HOME (2026-12-25, with the records of sections
+1.36 to 1.41 on the other 6 cores), was still running after 132 minutes
+and was stopped: the skew, buffer_step and both_open benches and two of
+the 1 pC strike runs were left. From the start and end times of each
+run's files, the strike bench had taken 107 minutes of CPU in 12 runs,
+supply_step 110 minutes in 90 (55 minutes of wall time), startup 16 and
+function 7. The 2-core run of d9c5bc3 (section 2.7), with supply_step on
+KLU, had taken 89 minutes in all, so Sparse alone put CI over the
+120 minutes allowed on 2 cores. Section 1.42 cuts supply_step's cost by
+about a quarter.
 
 3. Seen and left alone
 ----------------------
