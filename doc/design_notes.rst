@@ -1666,6 +1666,20 @@ runs gives a value with no false isolation, and ss_cold sample 20 still
 reaches its operating point only through the fallback, as before, so
 supply_step_fallback_clock stays listed with these attempts.
 
+1.43 A strike after the lowered a1 strike
+.........................................
+
+The CI run of the tree with a1 in the strike bench (.ci/run on a clean
+clone, 6 cores, 2026-12-25) failed strike_peak: at ss_cold, on both
+branches, the raised load strike met an unsettled circuit. It followed
+the lowered a1 strike, after which VOUT took 6.97 us to come within 1 mV
+and more than the 9 us gap to come within 0.5 mV, so the deck printed no
+peak. Every other strike of those runs settled, and the peaks were 0.44
+to 2.19 mV. In the sweep the lowered a1 strike is a run's last, which is
+why the sweep did not meet this. The strike bench now strikes a1 last, so
+the run's end, 9 us later, checks that VOUT came back within 1 mV; the
+schedule and its length are otherwise unchanged.
+
 2. Simulation rate
 ------------------
 
