@@ -2167,4 +2167,20 @@ are not fixed:
   not looked for.
 - A failed operating point that falls back to ngspice's transient method
   leaves the d_source clock unknown (section 1.18).
+- The extracted core moves more on a supply edge than its schematic (up to
+  6.81 mV against 4.88 mV at ff_hot); its extraction couples 27.7 fF from
+  VDDA into leg1 and 3.9 fF into leg2, which explains a small part of it
+  (section 1.38). The layout was not changed for it.
+- A stopped core's restart waits on its own bias: nbias follows the core
+  current through the mirror gate's filter, and leg2 lags leg1 while the
+  start-up pull-down holds it (section 1.36).
+- Where KLU found no operating point, the first singular nodes it named
+  were the shared pair's comparator tail and the inside of core A's
+  start-up leak stack (section 1.42); not traced further.
+- A larger buffer tail raises the buffer's systematic offset, since the
+  cascode bias replica is sized for the first cut's pair current
+  (section 1.37).
+- At window codes 9 and 10 the strike-to-isolation time passes 50 ns
+  (54.7 and 69.7 ns at tt, section 1.40); the function row is judged at
+  code 7.
 
