@@ -1680,6 +1680,18 @@ why the sweep did not meet this. The strike bench now strikes a1 last, so
 the run's end, 9 us later, checks that VOUT came back within 1 mV; the
 schedule and its length are otherwise unchanged.
 
+1.44 Strike bench step cap
+..........................
+
+The strike bench is more than half of CI's CPU (section 2.9), because its
+transient is capped at 1 ns for 72.5 us. Two copies of the tree with a
+larger cap ran the strike bench at tt, ss_cold and ff_hot (signoff sim,
+2026-12-25, 8 cores). With a 5 ns cap every run finished within 4 minutes
+of wall time, but four of the six 200 fC runs stopped with a timestep too
+small (at 9.5 to 63.6 us); with a 2 ns cap the tt run on branch B stopped
+at 65.6 us, and the others gave the same peaks as the 1 ns runs within
+0.01 mV. The 1 pC runs finished under both caps. The cap stays at 1 ns.
+
 2. Simulation rate
 ------------------
 
@@ -2116,6 +2128,23 @@ function 7. The 2-core run of d9c5bc3 (section 2.7), with supply_step on
 KLU, had taken 89 minutes in all, so Sparse alone put CI over the
 120 minutes allowed on 2 cores. Section 1.42 cuts supply_step's cost by
 about a quarter.
+
+2.9 Final CI run
+................
+
+.ci/run on a clean clone of cae3ad7, pinned to 6 cores with taskset and
+an empty HOME (2026-12-25), exited 0 after 45.8 minutes of wall time and
+260 minutes of CPU: 152 unit tests passed, mocir ended at SIGNOFF OPEN
+with only listed items failing, and bgr_core at SIGNOFF PASS. From the
+start and end times of each run's files, the strike bench took 137
+minutes of CPU (16.8 minutes for each 200 fC run, about 6 for each 1 pC
+run), supply_step 63, skew 16, startup 16, function 7 and the rest 18.
+A 2-core run of the same tree, started beside it on the other 2 cores,
+was stopped unfinished to free the machine, so no 2-core time was
+measured for this tree. With 260 minutes of CPU a 2-core run cannot end
+in less than 130 minutes, over the 120 minutes allowed; sections 1.42 and
+1.44 record the attempts to cut it, and ci_two_cores is listed in
+signoff/pending. The 8-core time was not measured for this tree.
 
 3. Seen and left alone
 ----------------------

@@ -257,4 +257,7 @@ that covers it. Figures name their run in the design notes.
      - CI on 2 cores over 120 minutes.
      - fails CI's limit on 2 cores
      - event-driven sequencer (L1)
-     - design notes 2.4; the 2-core time is listed in signoff/pending
+     - design notes 2.4 and 2.7 (89 minutes on 2 cores with supply_step on
+       KLU); with supply_step on Sparse CI needs 260 minutes of CPU
+       (design notes 2.9), so the 2-core time is listed again in
+       signoff/pending as ci_two_cores

@@ -24,24 +24,23 @@ branches (a supply step, start-up) isolates nothing.
 
 ## Results
 
-Every figure below is from the signoff run of this tree on a copy
-(`signoff run signoff/mocir.toml`, 6 cores, 2026-12-25; design notes
-1.32 and 1.33). In every bench bgr_core is the drawn core's extracted
-netlist (Magic's capacitance, with the schematic's selft=0 and nodesets
-added); the other cells are schematics, so signoff calls each row "met
-on the schematic". The bgr_core row is from signoff/bgr_core.toml, the
-drawn core alone, in the 2-core CI run of d9c5bc3 (design notes 2.7);
-the drawing and its schematic have not changed since. The sequencer runs as event-driven logic in every
-full-circuit bench but the supply bench. Where a cell is blank the run
-gave a value between the two corners shown, not copied here.
+Every figure below is from the final CI run of this tree (.ci/run on a
+clean clone of cae3ad7, 6 cores, 2026-12-25; design notes 2.9). In every
+bench bgr_core is the drawn core's extracted netlist (Magic's capacitance,
+with the schematic's selft=0 and nodesets added); the other cells are
+schematics, so signoff calls each row "met on the schematic". The bgr_core
+row is from signoff/bgr_core.toml, the drawn core alone, in the same run.
+The sequencer runs as event-driven logic in every full-circuit bench but
+the supply bench. Where a cell is blank the run gave a value between the
+two corners shown, not copied here.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt, strike to isolation | at most 50 ns | 32.6 ns | | | met |
 | function, strike to isolation | at most 50 ns | | 38.7 ns | 30.5 ns | met |
-| strike_peak, 200 fC, vinit and the sweep's three worst nodes, both signs | at most 10 mV | 1.93 mV | 2.19 mV | 3.20 mV | met |
+| strike_peak, 200 fC, vinit and the extracted core's three worst nodes (pg_filt, load, a1), both signs | at most 10 mV | 1.93 mV | 2.19 mV | 3.20 mV | met |
 | tc_box | at most 50 ppm/C | 14.9 | 29.9 | 20.7 | met |
-| branch_mismatch_sigma, 30 samples | at most 6 mV | 5.62 mV (5.17 mV on a second draw of 30, 5.65 mV over 60) | | | met |
+| branch_mismatch_sigma, 30 samples | at most 6 mV | 5.62 mV (a second draw of 30 outside CI gave 5.17 mV, design notes 1.32) | | | met |
 | false_isolations, 90 samples | 0 | 0 | 0 (sample 20 ran with the clock stopped, listed) | 0 | met |
 | psrr_10k | at least 40 dB | 56.0 dB | 44.0 dB | 56.0 dB | met |
 | core_settle | at most 20 us | 8.92 us | 11.36 us | 11.70 us | met |
@@ -52,7 +51,7 @@ gave a value between the two corners shown, not copied here.
 | buffer_crossings, buffer_step_rise and _fall (own) | 1, 1, 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met |
 | startup_skew rows (own), each core held down in turn | isolated, connected, 2 closed, 2 mV, 16 mV | met | met | met | met |
 | both_open rows (own), release after 64 cycles | both open, 63 to 66 cycles, 2 closed | 1, 63.0, 2 | | | met |
-| strike_1pc_peak (stretch), vinit, both signs | at most 20 mV | 1.90 mV | 1.69 mV | 1.85 mV | met |
+| strike_1pc_peak (stretch), vinit, both signs | at most 20 mV | 1.90 mV | 1.74 mV | 1.85 mV | met |
 | psrr_10k_stretch (stretch) | at least 50 dB | 56.0 dB | 44.0 dB | 56.0 dB | printed, missed at ss_cold |
 | bgr_core drawn: DRC, own kit rules, LVS, extracted core output | 0, 0, match, 0.57 to 0.63 V | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; match; 0.6005 V | 0.6037 V | 0.6000 V | met |
 | model, logic and flow rows | | | | | not built |
@@ -114,7 +113,10 @@ only):
 
 CI (.ci/run on a clean clone) of the tree before the extracted core took
 29 to 32 minutes on 8 cores and 89 minutes on 2 cores (design notes,
-sections 2.6 and 2.7). The drawn core and its own kit-rule check build with
+sections 2.6 and 2.7). The final CI run of this tree took 45.8 minutes on
+6 cores and 260 minutes of CPU, so on 2 cores it cannot end within the
+120 minutes allowed; this is listed in signoff/pending as ci_two_cores
+(design notes 2.9). The drawn core and its own kit-rule check build with
 
     make layout
 
