@@ -2141,10 +2141,14 @@ minutes of CPU (16.8 minutes for each 200 fC run, about 6 for each 1 pC
 run), supply_step 63, skew 16, startup 16, function 7 and the rest 18.
 A 2-core run of the same tree, started beside it on the other 2 cores,
 was stopped unfinished to free the machine, so no 2-core time was
-measured for this tree. With 260 minutes of CPU a 2-core run cannot end
-in less than 130 minutes, over the 120 minutes allowed; sections 1.42 and
-1.44 record the attempts to cut it, and ci_two_cores is listed in
-signoff/pending. The 8-core time was not measured for this tree.
+measured for this tree. The CPU figure of that run is high because the
+2-core run shared the machine. .ci/run on a clean clone of e6ee832, which
+differs from cae3ad7 in documents and signoff/pending only, on all 8 cores
+with nothing else running (2026-12-25), exited 0 after 29.6 minutes of
+wall time and 219 minutes of CPU, with the same figures. A 2-core run
+therefore needs at least 110 minutes, within 10 minutes of the 120
+allowed, and was not measured; sections 1.42 and 1.44 record the attempts
+to cut the cost, and ci_two_cores is listed in signoff/pending.
 
 3. Seen and left alone
 ----------------------

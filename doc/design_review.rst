@@ -258,6 +258,7 @@ that covers it. Figures name their run in the design notes.
      - fails CI's limit on 2 cores
      - event-driven sequencer (L1)
      - design notes 2.4 and 2.7 (89 minutes on 2 cores with supply_step on
-       KLU); with supply_step on Sparse CI needs 260 minutes of CPU
-       (design notes 2.9), so the 2-core time is listed again in
-       signoff/pending as ci_two_cores
+       KLU); with supply_step on Sparse CI needs 219 minutes of CPU on
+       8 cores (design notes 2.9), at least 110 minutes on 2; the 2-core
+       time was not measured and is listed in signoff/pending as
+       ci_two_cores

@@ -113,10 +113,10 @@ only):
 
 CI (.ci/run on a clean clone) of the tree before the extracted core took
 29 to 32 minutes on 8 cores and 89 minutes on 2 cores (design notes,
-sections 2.6 and 2.7). The final CI run of this tree took 45.8 minutes on
-6 cores and 260 minutes of CPU, so on 2 cores it cannot end within the
-120 minutes allowed; this is listed in signoff/pending as ci_two_cores
-(design notes 2.9). The drawn core and its own kit-rule check build with
+sections 2.6 and 2.7). The final CI run of this tree took 29.6 minutes
+and 219 minutes of CPU on 8 cores, so a 2-core run needs at least 110 of
+the 120 minutes allowed; the 2-core time was not measured and is listed
+in signoff/pending as ci_two_cores (design notes 2.9). The drawn core and its own kit-rule check build with
 
     make layout
 
