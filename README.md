@@ -24,8 +24,9 @@ branches (a supply step, start-up) isolates nothing.
 
 ## Results
 
-Every figure below is from the final CI run of this tree (.ci/run on a
-clean clone of cae3ad7, 6 cores, 2026-12-25; design notes 2.9). In every
+Every figure below is from the final CI runs of this tree (.ci/run on
+clean clones of cae3ad7 on 6 cores and of e6ee832 on 8 cores, which gave
+the same figures, 2026-12-25; design notes 2.9). In every
 bench bgr_core is the drawn core's extracted netlist (Magic's capacitance,
 with the schematic's selft=0 and nodesets added); the other cells are
 schematics, so signoff calls each row "met on the schematic". The bgr_core
