@@ -30,7 +30,7 @@ the same figures, 2026-12-25; design notes 2.9). In every
 bench bgr_core is the drawn core's extracted netlist (Magic's capacitance,
 with the schematic's selft=0 and nodesets added); the other cells are
 schematics, so signoff calls each row "met on the schematic". The bgr_core
-row is from signoff/bgr_core.toml, the drawn core alone, in the same run.
+row is from signoff/bgr_core.toml, the drawn core alone, in the same runs.
 The sequencer runs as event-driven logic in every full-circuit bench but
 the supply bench. Where a cell is blank the run gave a value between the
 two corners shown, not copied here.
@@ -117,7 +117,9 @@ CI (.ci/run on a clean clone) of the tree before the extracted core took
 sections 2.6 and 2.7). The final CI run of this tree took 29.6 minutes
 and 219 minutes of CPU on 8 cores, so a 2-core run needs at least 110 of
 the 120 minutes allowed; the 2-core time was not measured and is listed
-in signoff/pending as ci_two_cores (design notes 2.9). The drawn core and its own kit-rule check build with
+in signoff/pending as ci_two_cores (design notes 2.9).
+
+The drawn core and its own kit-rule check build with
 
     make layout
 
