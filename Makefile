@@ -9,7 +9,7 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes-decks window-codes window-codes-narrow strike-sweep core-restart supply-step-branch crossings strike-worst-mismatch clean
+.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes-decks window-codes window-codes-narrow strike-sweep core-restart supply-step-branch crossings strike-worst-mismatch model-temperature model-strikes clean
 
 all: seq logic cells layout pex
 
@@ -179,19 +179,19 @@ supply-step-branch: all
 # Each block's shortest bench (tc and psrr for the core, stability for the
 # core and buffer loops, function for the window, gates and sequencer, and
 # one branch through the supply edges) at the corners of
-# signoff/crossings.toml.
+# records/crossings.toml.
 CROSSINGS := ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs,vdda_low,vdda_high
 
 crossings: all
 	mkdir -p $(RECORDS)
-	signoff sim signoff/crossings.toml tc psrr stability function supply_step_branch --corner $(CROSSINGS) \
+	signoff sim records/crossings.toml tc psrr stability function supply_step_branch --corner $(CROSSINGS) \
 	    --out $(RECORDS)/crossings > $(RECORDS)/crossings.txt; \
 	    status=$$?; cat $(RECORDS)/crossings.txt; exit $$status
 
 # Record: the strike bench on the worst mismatch sample at ff_hot
 # signoff sim runs samples 1 to N of a draw, so the mismatch bench runs
 # two samples of each of 15 draws at ff_hot; the strike bench, given
-# samples by signoff/worst_mismatch.toml, then runs the draw that holds
+# samples by records/worst_mismatch.toml, then runs the draw that holds
 # the largest branch difference, and its sample of that number is the
 # record. The mismatch row's verdict on two samples is not the record, so
 # the loop goes on past it; worst_sample.py fails on any run without its
@@ -208,10 +208,37 @@ strike-worst-mismatch: all
 	done
 	$(PYTHON) scripts/worst_sample.py $(WORST)/mismatch_* > $(WORST)/choice.txt
 	cat $(WORST)/choice.txt
-	signoff sim signoff/worst_mismatch.toml strike --corner ff_hot --samples 2 --at strike_fc=200 \
+	signoff sim records/worst_mismatch.toml strike --corner ff_hot --samples 2 --at strike_fc=200 \
 	    --seed $$(sed -n 's/^seed = //p' $(WORST)/choice.txt) \
 	    --out $(WORST)/strike > $(WORST)/strike.txt; \
 	    status=$$?; cat $(WORST)/strike.txt; exit $$status
+
+# Record: the model's temperature curve
+# One branch over temperature at every corner, fitted and run through the
+# model, then 30 mismatch samples of the same run at tt, from which the
+# model draws 1000 parameter sets of two branches.
+MODEL_SAMPLES := 30
+
+model-temperature: all
+	mkdir -p $(RECORDS)
+	signoff sim records/model.toml model_curve --corner tt,ss_cold,ff_hot \
+	    --out $(RECORDS)/model_curve > $(RECORDS)/model_curve.txt; \
+	    status=$$?; cat $(RECORDS)/model_curve.txt; test $$status -eq 0
+	signoff sim records/model.toml model_curve --corner tt --samples $(MODEL_SAMPLES) \
+	    --out $(RECORDS)/model_curve_mismatch > $(RECORDS)/model_curve_mismatch.txt; \
+	    status=$$?; cat $(RECORDS)/model_curve_mismatch.txt; test $$status -eq 0
+	$(PYTHON) scripts/model_records.py mismatch $(RECORDS)/model_curve_mismatch \
+	    -o $(RECORDS)/model_mismatch > $(RECORDS)/model_mismatch.txt; \
+	    status=$$?; cat $(RECORDS)/model_mismatch.txt; exit $$status
+
+# Record: the model's strike sweep
+# At every corner, every strike node and sign of branch A is fitted from a
+# block run and struck in the model at every window code.
+model-strikes: all
+	mkdir -p $(RECORDS)
+	signoff sim records/model.toml model_strikes --corner tt,ss_cold,ff_hot \
+	    --out $(RECORDS)/model_strikes > $(RECORDS)/model_strikes.txt; \
+	    status=$$?; cat $(RECORDS)/model_strikes.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

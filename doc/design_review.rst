@@ -237,7 +237,7 @@ that covers it. Figures name their run in the design notes.
    * - L8
      - No run with VDDA and VDDD apart.
      - risks function at split supplies
-     - crossing corners vdda_low and vdda_high in signoff/crossings.toml
+     - crossing corners vdda_low and vdda_high in records/crossings.toml
      - make crossings: no trip without a strike and both strikes isolated
        and reclosed either way, on the schematic core (design notes 1.29)
        and on the extracted core (design notes 1.41); the other crossing

@@ -1,0 +1,3 @@
+Deck that includes itself
+.include $ROOT/tests/cases/model/loop.sp
+.end

@@ -99,14 +99,14 @@ return within 1 % at every corner:
     make core-restart
 
 Each block's shortest bench at the crossing corners of
-signoff/crossings.toml (a configuration used by this target only):
+records/crossings.toml (a configuration used by this target only):
 
     make crossings
 
 The function deck at window codes 0 to 4 with its two strikes 6 us apart,
 so that the struck gate can reclose between them, and the strike bench at
 ff_hot on the mismatch sample with the largest branch difference out of 15
-draws of two (through signoff/worst_mismatch.toml, used by this target
+draws of two (through records/worst_mismatch.toml, used by this target
 only):
 
     make window-codes-narrow
