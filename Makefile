@@ -180,7 +180,7 @@ supply-step-branch: all
 # core and buffer loops, function for the window, gates and sequencer, and
 # one branch through the supply edges) at the corners of
 # records/crossings.toml.
-CROSSINGS := ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs,vdda_low,vdda_high
+CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs,vdda_low,vdda_high
 
 crossings: all
 	mkdir -p $(RECORDS)

@@ -26,6 +26,7 @@ meas ac pg_10k find pg_follow at=10k
 meas ac core_10k find core_psrr at=10k
 meas ac psrr_100 find psrr at=100
 
+wrdata psrr_curve.dat psrr
 echo "psrr_10k_db = $&psrr_10k"
 echo "psrr_100_db = $&psrr_100"
 echo "core_psrr_10k_db = $&core_10k"

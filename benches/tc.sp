@@ -26,6 +26,7 @@ meas dc vout_cold find v(vout) at=-40
 meas dc vout_room find v(vout) at=25
 meas dc vout_hot  find v(vout) at=125
 
+wrdata tc_curve.dat v(vout) v(xtop.xa.vinit)
 echo "box_ppm_per_c = $&box"
 echo "core_a_box_ppm_per_c = $&core_a_box"
 echo "vout_cold_v = $&vout_cold"

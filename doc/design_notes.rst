@@ -1692,6 +1692,185 @@ small (at 9.5 to 63.6 us); with a 2 ns cap the tt run on branch B stopped
 at 65.6 us, and the others gave the same peaks as the 1 ns runs within
 0.01 mV. The 1 pC runs finished under both caps. The cap stays at 1 ns.
 
+1.45 Model fit: a false operating point in the temperature sweep
+................................................................
+
+The model bench's first run at ss_cold (signoff sim, 2026-12-25) fitted a
+box TC of 386 ppm/C to one branch, against 29.9 ppm/C from the tc bench.
+Its dc sweep over temperature started in the running state at -40 C
+(0.6034 V) and from -35 C on followed a second solution about 30 mV lower
+(0.570 V), which the sweep's continuation carried to 125 C. An operating
+point at -35 C from the core's nodesets gave 0.6037 V, and a transient
+never shows the lower state. The deck now finds one operating point a
+temperature, each from the nodesets, which costs 45 s of CPU against
+15 s. Whether the lower state is a true second equilibrium of the core at
+ss with wcs passives was not looked into further.
+
+1.46 Model fit: the temperature curve's hot end
+...............................................
+
+A cubic in temperature left the branch curve's rise above 100 C, where the
+npn13G2 leakage lifts the core, and gave a box TC of 10.2 ppm/C against
+the curve's 13.8 ppm/C at tt (rms error 126 uV). A fifth-order polynomial
+came within 0.2 ppm/C but says nothing about the cause. The model's level
+is now a cubic plus an exponential leakage term with its own e-fold
+temperature, fitted by a search over that temperature: rms error 0.7 uV
+at tt, 2.2 uV at ff_hot, and 35 uV at ss_cold, where the curve has a
+0.33 mV step between -40 and -35 C that no smooth law follows (model
+30.6 ppm/C against the curve's 32.0 ppm/C).
+
+1.47 Model agreement on the strike
+..................................
+
+The model bench compares the model's peak VOUT deviation with a whole
+circuit run of the strike bench's first strike (200 fC raised on branch
+A's core output). The trials below were runs of the model bench at the
+three corners (signoff sim, 2026-12-25); the figure is the difference of
+the two peaks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator as a fixed delay and hysteresis found from the block
+       strike's trip and release, transistor run of 4.5 us
+     - 0.43 mV
+     - no figure: VOUT was 1.23 mV off at 4.5 us, so the strike deck's
+       own judgement gave no peak
+     - 0.76 mV
+   * - Transistor run of 9 us, the strike bench's spacing
+     - 0.43 mV
+     - 17.95 mV
+     - 0.76 mV
+   * - VOUT started at the corner's temperature
+     - 0.007 mV
+     - 0.029 mV
+     - 0.005 mV
+   * - Comparator from its own block run, integrating its overdrive (kept)
+     - 0.107 mV
+     - 0.109 mV
+     - 0.112 mV
+
+The 17.95 mV at ss_cold came from the model's own start: VOUT was set at
+27 C's level before the run's temperature was read, and at ss_cold the
+fit to the false curve of section 1.45 put the two levels 150 mV apart,
+so VOUT was still moving when the strike came. The model now reads its temperature before it
+settles VOUT. The fixed-delay comparator agreed closely by chance: its
+delay came from one fast edge and its hysteresis from the slow return, so
+the model's detection and reclose times did not follow the transistors'
+(22.5 ns and one clock cycle early at tt). The comparator is now fitted
+from a block run of its own, a slow ramp for its trip points and steps of
+5 and 20 mV for a fixed delay plus an integral of the overdrive, and the
+model's detection times come within 0.5 ns of the transistors' at tt.
+
+1.48 Two hold capacitors in one deck
+....................................
+
+The first switch deck measured the hold capacitance with a second cout
+instance on a separate node. At the operating point VOUT of the first
+instance then sat 9 mV under its source, with 180 nA flowing through the
+closed switch into nothing that conducts, and the second node floated at
+0.52 V; removing either cout instance cleared it, and one cout on a
+source through 1 Mohm drew 66 fA. The cause inside ngspice or the kit's
+cap_cmim was not found. The deck now measures the capacitance and the
+switching charge on one load.
+
+1.49 A resistor slip that LVS sees
+..................................
+
+The planted model fault first changed R0's length in the layout script
+alone, on the reading that LVS does not compare resistor bodies. signoff
+extract compares them and stopped the build (XR0 L=67 in the schematic,
+76 in the layout). The fault now resizes R0 in both the schematic and the
+layout, a slip carried into both views, and the model bench's fitted box
+TC goes from 13.9 to 189 ppm/C at tt (signoff sim on a patched copy,
+2026-12-25), which the own model_tc_box row catches; the model still
+agrees with the transistors' strike there (0.11 mV).
+
+1.50 Records on the model
+.........................
+
+make model-temperature and make model-strikes ran on the tree of commit
+9c6bc12 (2026-12-25, 8 cores shared with the logic bench's runs). The
+first fitted one branch over temperature at each corner: the model's box
+TC is 13.9, 30.6 and 19.4 ppm/C at tt, ss_cold and ff_hot, against 13.9,
+32.0 and 19.5 ppm/C from the block runs' own curves. It then ran the same
+block at 30 mismatch samples at tt (the signoff seeds 1 to 30), took the
+spread of each curve about the samples' mean as an offset at 27 C and a
+slope, and drew 1000 parameter sets of two branches from that spread
+(seed MISMATCH_DRAW_SEED in scripts/model_records.py). The model's VOUT
+over temperature gave a box TC of 17.9 ppm/C mean, 6.7 ppm/C sigma and
+47.2 ppm/C at worst, none of the 1000 over 50 ppm/C. The samples' offset
+sigma was 4.34 mV a branch and their slope sigma 9.7 uV/C, and the drawn
+branch difference has a sigma of 6.14 mV, against 5.62 mV for the whole
+circuit's vbuf difference over CI's 30 samples; a sigma from 30 samples is
+uncertain by about 13 %, so the two agree, and the model's figure says
+that the 6 mV row is met with little margin.
+
+The second fitted every strike node and sign of branch A from block runs
+and ran the model at every window code, 30 strikes a code, 9 us apart, at
+each corner; every strike met a settled circuit. At code 7 the model's
+worst peaks are 1.78, 1.83 and 2.87 mV at tt, ss_cold and ff_hot, and the
+table below sets each node's larger peak over both signs against the
+transistor sweep of section 1.39 (larger of both branches). Over every
+code the worst peaks are 6.81, 5.30 and 8.18 mV, on strikes at load and
+leg2 that stay inside the wide windows of codes 11 to 15 and are never
+isolated. At code 7 twelve strikes of 30 (pg, tail, zero, sink, casc and
+others, peaks under 1.4 mV at tt) move the branch less than the window
+and are not isolated, as on the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt, model / transistors (mV)
+     - ss_cold
+     - ff_hot
+   * - vinit
+     - 1.78 / 1.89
+     - 1.76 / 1.75
+     - 1.71 / 1.91
+   * - a1
+     - 1.55 / 1.88
+     - 1.68 / 2.08
+     - 0.84 / 2.06
+   * - load
+     - 1.57 / 1.93
+     - 1.77 / 2.19
+     - 0.89 / 1.83
+   * - leg2
+     - 1.39 / 2.01
+     - 1.83 / 1.88
+     - 0.95 / 1.63
+   * - nbias
+     - 0.43 / 1.29
+     - 0.28 / 1.32
+     - 1.02 / 1.48
+   * - pg_filt
+     - 1.73 / 1.68
+     - 1.28 / 1.35
+     - 2.87 / 3.20
+   * - the other nine nodes
+     - within 0.33 mV
+     - within 0.42 mV
+     - within 0.34 mV
+
+The model is low by up to 1.22 mV (a1 at ff_hot) on the amplifier nodes,
+whose responses ring or spike faster than the model's rise and two modes
+follow: the fits' rms errors reach 3 mV on a1, 3.1 mV on pg_filt and 6 to
+7.4 mV on nbias and the buffer's cp (block runs at tt), against 0.11 mV on
+vinit. Every node stays within the 3 mV that the specification allows the
+model on its main figure, which the CI bench checks on vinit only.
+
+At vinit the model follows the transistors' window-code record (section
+1.40): isolation in 17.1 ns at code 0 and 25.2 ns at code 7 against 12 to
+16 and 32.6 ns, 55.9 ns at code 10 against 69.7 ns, and at codes 11 to 15
+no isolation of the raised strike with a peak of 5.01 mV against 4.97 mV
+at tt (4.43 against 4.41 mV at ss_cold).
+
 2. Simulation rate
 ------------------
 

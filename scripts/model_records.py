@@ -178,6 +178,7 @@ def mismatch(folders, output):
     draws_a = generator.multivariate_normal([0.0, 0.0], covariance, MISMATCH_SETS)
     draws_b = generator.multivariate_normal([0.0, 0.0], covariance, MISMATCH_SETS)
 
+    output = output.resolve()
     output.mkdir(parents=True, exist_ok=True)
     room, linear, square, cube, leak, leak_c, _ = bench.temperature_fit(celsius, mean)
     parameters = output / "model_params.txt"
