@@ -1866,10 +1866,13 @@ vinit. Every node stays within the 3 mV that the specification allows the
 model on its main figure, which the CI bench checks on vinit only.
 
 At vinit the model follows the transistors' window-code record (section
-1.40): isolation in 17.1 ns at code 0 and 25.2 ns at code 7 against 12 to
-16 and 32.6 ns, 55.9 ns at code 10 against 69.7 ns, and at codes 11 to 15
-no isolation of the raised strike with a peak of 5.01 mV against 4.97 mV
-at tt (4.43 against 4.41 mV at ss_cold).
+1.40) at tt: the raised strike is isolated in 17.1 ns at code 0 against
+12 to 16 ns, and in 55.9 ns at code 10 against 69.7 ns, and at codes 11
+to 15 it is not isolated, with a peak of 5.01 mV against 4.97 mV (4.43
+against 4.41 mV at ss_cold). At code 7 the model isolates it in 25.2 ns,
+and the model bench's transistor run of the same first strike in 25.3 ns;
+the function deck's 32.6 ns is its second strike, which comes 2 us after
+the first, before VOUT has settled.
 
 2. Simulation rate
 ------------------
