@@ -9,7 +9,7 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes-decks window-codes window-codes-narrow strike-sweep core-restart supply-step-branch crossings strike-worst-mismatch model-temperature model-strikes clean
+.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes-decks window-codes window-codes-narrow strike-sweep core-restart supply-step-branch crossings strike-worst-mismatch model-temperature model-strikes plots clean
 
 all: seq logic cells layout pex
 
@@ -239,6 +239,12 @@ model-strikes: all
 	signoff sim records/model.toml model_strikes --corner tt,ss_cold,ff_hot \
 	    --out $(RECORDS)/model_strikes > $(RECORDS)/model_strikes.txt; \
 	    status=$$?; cat $(RECORDS)/model_strikes.txt; exit $$status
+
+# Datasheet plots
+# Drawn from the files of the last signoff run of mocir.toml; needs
+# matplotlib.
+plots:
+	$(PYTHON) scripts/plots.py $(BUILD)/signoff/mocir -o doc/plots
 
 clean:
 	rm -rf $(BUILD)

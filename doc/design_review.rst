@@ -46,14 +46,16 @@ whether that bench exists in this tree.
      - shared comparator pair (diff); a gate opens only on its own trip with
        diff
      - supply_step over 30 samples at each corner; skewed-trip logic bench
-     - supply_step yes, logic bench not yet
+     - yes: supply_step, and the logic bench's skewed_common_event case
+       (trips 0 to 110 ns apart, nothing opens)
    * - R4
      - A plain Miller buffer lets a 1 V/us VDDA edge move its output device's
        VSG, an input error of about 32 mV.
      - blocks false_isolations without R3
      - indirect compensation in ugbuf
      - one-branch supply-step make target
-     - not yet
+     - yes (make supply-step-branch); the core's share misses, listed as
+       supply_edge_budget
    * - R5
      - The error amplifier pair is in triode at ss_cold.
      - risks tc_box, core_settle
@@ -80,20 +82,22 @@ whether that bench exists in this tree.
      - risks strike_peak on real parts
      - budgeted; start-up leg restarts a stopped core within 1 us
      - strike bench prints the restart time; mismatch strike make target
-     - restart yes, make target not yet
+     - yes: make strike-worst-mismatch gave 5.72 mV (design notes 1.34)
    * - R9
      - A stranded branch and the both-trip rule drag VOUT towards the
        stranded branch.
      - minor for the rows
      - an open gate stays open while its own trip is high
      - logic bench case; transistor run with two strikes
-     - not yet
+     - logic bench yes (long_trip_with_pulses, tripped_stays_open,
+       second_branch_opens); the transistor run with two strikes not built
    * - R10
      - A short trip during the hold is missed by the synchroniser.
      - risks logic_bench
      - every trip clears the hold count and synchroniser asynchronously
      - logic bench with short trips
-     - not yet
+     - yes (short_pulses cases of 0.5, 5, 20 and 40 ns at random CLK
+       phase); the planted logic fault drops this clear and is caught
    * - R11
      - At power-up the nearer branch clears first and the other is isolated.
      - risks core_settle
@@ -200,9 +204,10 @@ that covers it. Figures name their run in the design notes.
      - locks up the redundancy
      - both gates close after 64 CLK cycles with both open, except a branch
        whose core is not running
-     - gate-level Icarus run of the sequencer (design notes 1.16) and the
+     - gate-level Icarus run of the sequencer (design notes 1.16), the
        mixed-mode both_open bench at tt: both closed 63.9 cycles after both
-       opened (design notes 1.23)
+       opened (design notes 1.23), and the logic bench's both_open_release
+       and release_with_dead_core cases
    * - L5, L9
      - A stopped core is never isolated, and a cross-biased buffer makes a
        symmetric state no window rule can break.
@@ -212,7 +217,9 @@ that covers it. Figures name their run in the design notes.
        once; both down keep both closed; no cross-biased buffer
      - skew bench, each core held down in turn through reset (own rows
        startup_skew_dead_isolated, startup_skew_live_connected and the
-       three end rows)
+       three end rows); the logic bench's dead-core cases (through reset,
+       while the other is tripped or in its hold, the 64-cycle release
+       with one core down, both down)
    * - L6
      - The buffer row reads phase margin only; 3.7 dB of gain margin and a
        second crossing were possible.

@@ -119,19 +119,34 @@ and 219 minutes of CPU on 8 cores, so a 2-core run needs at least 110 of
 the 120 minutes allowed; the 2-core time was not measured and is listed
 in signoff/pending as ci_two_cores (design notes 2.9).
 
+The model's records run the real-number model on parameters fitted from
+block runs at each corner: one branch over temperature at every corner and
+1000 mismatch-drawn parameter sets of two branches, and a strike at every
+node, both signs, at every corner and every window code:
+
+    make model-temperature
+    make model-strikes
+
 The drawn core and its own kit-rule check build with
 
     make layout
+
+The datasheet's plots are drawn from the files of the last `signoff run`
+of signoff/mocir.toml (matplotlib, from PyPI):
+
+    make plots
 
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, beside ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Python 3 and the IHP
-SG13G2 PDK under `$PDK_ROOT`, and KLayout for the drawn core. signoff's last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in signoff/pending with its reason; the first cut ends at SIGNOFF OPEN.
-CI installs pytest and klayout from PyPI for the unit tests and the own kit-rule check.
+machines, beside ngspice 45 with its Icarus co-simulation library, Icarus
+Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`,
+Python 3 with NumPy, the IHP SG13G2 PDK under `$PDK_ROOT`, and KLayout for
+the drawn core. signoff's last line is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending with its reason. CI installs pytest, klayout and numpy
+from PyPI for the unit tests, the own kit-rule check and the model bench.
 
 ## Layout of the tree
 
@@ -140,8 +155,11 @@ CI installs pytest and klayout from PyPI for the unit tests and the own kit-rule
 | cells/ | one hand-written SPICE subcircuit per leaf block, the branch and top levels, and the generated npn array |
 | layout/ | the klayout.db script that draws bgr_core and a picture of the result |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice testbenches, one per signoff bench, and the rig they share |
-| scripts/ | synthesis script, netlist writers, cell-model and clock writers for the event-driven sequencer, strike source writer, own kit-rule check, the benches' copy of the extracted core, the worst mismatch draw's choice |
-| signoff/ | signoff configuration, locked limits and the pending list |
-| doc/ | design review table and design notes (the datasheet is not written yet) |
+| model/ | the real-number model of the macro, its testbenches for the model bench and records, the sequencer's self-checking bench and the reset test |
+| flow/ | the OpenROAD flow configuration, constraints and timing script of the sequencer |
+| benches/ | ngspice testbenches, one per signoff bench, the rig they share, and the model bench's block decks in benches/model/ |
+| scripts/ | synthesis script, netlist writers, cell-model and clock writers for the event-driven sequencer, strike source writer, own kit-rule check, the benches' copy of the extracted core, the worst mismatch draw's choice, the model bench and records, the logic bench and flow scripts, the plot script |
+| signoff/ | signoff configurations, locked limits and the pending list |
+| records/ | configurations used by the record targets only |
+| doc/ | datasheet and its plots, design review table and design notes |
 | tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
