@@ -2398,4 +2398,31 @@ are not fixed:
 - At window codes 9 and 10 the strike-to-isolation time passes 50 ns
   (54.7 and 69.7 ns at tt, section 1.40); the function row is judged at
   code 7.
+- One branch at ss_cold has a second DC solution about 30 mV under the
+  running state, which a dc sweep over temperature reached from -35 C on
+  (section 1.45); whether it is a true second equilibrium of the core was
+  not looked into.
+- Two cout instances in one ngspice deck make the first one's node leak
+  about 180 nA at the operating point (section 1.48); the cause was not
+  found, and the macro holds one cout.
+- The model's strike responses, a rise and two decaying modes, follow
+  vinit within 0.11 mV rms but the amplifier and buffer nodes only within
+  1 to 7 mV rms, and the model's peaks there run up to 1.22 mV under the
+  transistor sweep's (section 1.50).
+- The model's branch difference sigma from 30 one-branch samples, 6.14 mV,
+  lies over the 6 mV row, while the whole circuit's 30 samples give
+  5.62 mV (section 1.50); a larger draw was not run.
+- In the flow, the path from a window input through the isolation flop's
+  asynchronous set to iso is a false path, so static timing does not time
+  how fast a gate opens; the function bench does, on the synthesised
+  netlist rather than the routed one.
+- The stock flow's make exits 0 even with routing violations; the flow
+  script's violation figure is what catches them. KLayout's minimal deck
+  on the routed sequencer gives 15 density and coverage markers of an
+  unfilled 140 um block, and no other rule; the flow's DRC is not part of
+  the flow rows.
+- The logic bench avoids events that land at exactly the same time in the
+  zero-delay model, such as both cores restarting together, whose outcome
+  depends on the simulator's event order. The reset test cannot see a
+  missing reset on the both-open counter, which clears itself during reset.
 
