@@ -1874,6 +1874,21 @@ and the model bench's transistor run of the same first strike in 25.3 ns;
 the function deck's 32.6 ns is its second strike, which comes 2 us after
 the first, before VOUT has settled.
 
+1.51 Crossings with fast MOS hot at the lowest supply
+....................................................
+
+records/crossings.toml gained the specification's third crossing,
+ff_hot_low (ff MOS with bcs passives and npn, 125 C, VDDA and VDDD at
+1.08 V), and make crossings ran at all seven corners on commit 9c6bc12
+(2026-12-25). The six corners of section 1.41 gave the same figures. At
+ff_hot_low every operating point converged and the benches gave tc_box
+21.3 ppm/C, psrr_10k 39.86 dB against 40, isolation in 34.5 and 30.3 ns
+with both strikes reclosed, core loop phase margin 47.6 deg, buffer
+phase margin 63.1 deg with 8.6 dB of gain margin, and supply edges that
+move the core 5.84 and 7.02 mV. The PSRR miss, 0.14 dB, is the ss_hot
+loss of section 1.41 (the core alone gives 48.0 dB there); it is listed
+with the other crossings and no block was mended for it.
+
 2. Simulation rate
 ------------------
 
