@@ -14,7 +14,6 @@ module logic_tb;
     // timing depends only on the window edges, the detection delay and CLK.
     // The window is 16 mV at code 7, so a 30 mV push trips with margin.
     localparam real PERIOD     = 62.5;
-    localparam real FIRST_EDGE = 10.25;
     localparam real COMPARE_NS = 20.0;
     localparam real DRIVE_NS   = 5.0;
     localparam real RESTART_NS = 1000.0;
@@ -67,19 +66,7 @@ module logic_tb;
     // Clock, 16 MHz
     // -------------------------------------------------------------------------
 
-    // First rising edge at 10.25 ns, as the transistor benches' clock.
-    // Clearing clock_run drops the rising edges and keeps the phase.
-    initial begin
-        clk = 1'b0;
-        #(FIRST_EDGE);
-        forever begin
-            if (clock_run)
-                clk = 1'b1;
-            #(PERIOD / 2.0);
-            clk = 1'b0;
-            #(PERIOD / 2.0);
-        end
-    end
+    bench_clock clock (.run(clock_run), .clk(clk));
 
     // -------------------------------------------------------------------------
     // Edge records

@@ -41,17 +41,7 @@ module model_tb;
     // Clock, 16 MHz
     // -------------------------------------------------------------------------
 
-    // First rising edge at 10.25 ns, as the transistor benches' clock.
-    initial begin
-        clk = 1'b0;
-        #10.25;
-        forever begin
-            clk = 1'b1;
-            #31.25;
-            clk = 1'b0;
-            #31.25;
-        end
-    end
+    bench_clock clock (.run(1'b1), .clk(clk));
 
     // -------------------------------------------------------------------------
     // Temperature curve

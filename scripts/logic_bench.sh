@@ -33,7 +33,7 @@ done
 # Logic bench on the RTL
 log=$work/logic_tb.log
 iverilog -g2012 -s logic_tb -o "$work/logic_tb.vvp" \
-    model/mocir_model.sv rtl/mocir_seq.sv model/logic_tb.sv "$udp" "$cells" \
+    model/mocir_model.sv model/bench_clock.sv rtl/mocir_seq.sv model/logic_tb.sv "$udp" "$cells" \
     > "$work/logic_tb_compile.log" 2>&1 || fail "logic bench did not compile, see $work/logic_tb_compile.log"
 vvp -n "$work/logic_tb.vvp" > "$log" 2>&1 || fail "logic bench stopped, see $log"
 cases=$(figure cases "$log")

@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CELL_MODELS = ["ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
-MODEL_SOURCES = ["model/mocir_model.sv", "rtl/mocir_seq.sv"]
+MODEL_SOURCES = ["model/mocir_model.sv", "model/bench_clock.sv", "rtl/mocir_seq.sv"]
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.I)
