@@ -1794,7 +1794,9 @@ agrees with the transistors' strike there (0.11 mV).
 .........................
 
 make model-temperature and make model-strikes ran on the tree of commit
-9c6bc12 (2026-12-25, 8 cores shared with the logic bench's runs). The
+21885f3 (2026-12-25, 8 cores shared with the logic bench's runs); the
+mismatch step's first run stopped on a relative output path and was run
+again with the fix of commit b68a4df. The
 first fitted one branch over temperature at each corner: the model's box
 TC is 13.9, 30.6 and 19.4 ppm/C at tt, ss_cold and ff_hot, against 13.9,
 32.0 and 19.5 ppm/C from the block runs' own curves. It then ran the same
@@ -1879,8 +1881,8 @@ the first, before VOUT has settled.
 
 records/crossings.toml gained the specification's third crossing,
 ff_hot_low (ff MOS with bcs passives and npn, 125 C, VDDA and VDDD at
-1.08 V), and make crossings ran at all seven corners on commit 9c6bc12
-(2026-12-25). The six corners of section 1.41 gave the same figures. At
+1.08 V), and make crossings ran at all seven corners on the tree of commit
+b68a4df (2026-12-25). The six corners of section 1.41 gave the same figures. At
 ff_hot_low every operating point converged and the benches gave tc_box
 21.3 ppm/C, psrr_10k 39.86 dB against 40, isolation in 34.5 and 30.3 ns
 with both strikes reclosed, core loop phase margin 47.6 deg, buffer
