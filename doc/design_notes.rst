@@ -288,7 +288,7 @@ the cores. Which one a part takes was not found; neither change was kept, and
 tc_box and psrr_10k stay listed with their failed ss_cold operating point.
 
 1.12 Figures printed from runs that stopped
-..........................................
+...........................................
 
 The CI run of commit 1c646a5 showed the decks printing figures from runs that
 had not reached their end: the startup run at ss_cold, stopped at 12.19 us,
@@ -1452,6 +1452,7 @@ to come back within 1 mV, as in section 1.31.
 
 .. list-table::
    :header-rows: 1
+
    * - Node
      - tt: peak (mV), VOUT back within 1 mV (us)
      - ss_cold
@@ -1764,7 +1765,9 @@ the model's detection and reclose times did not follow the transistors'
 (22.5 ns and one clock cycle early at tt). The comparator is now fitted
 from a block run of its own, a slow ramp for its trip points and steps of
 5 and 20 mV for a fixed delay plus an integral of the overdrive, and the
-model's detection times come within 0.5 ns of the transistors' at tt.
+model's detection times come within 0.5, 1.1 and 1.6 ns of the
+transistors' at tt, ss_cold and ff_hot (25.2 against 25.7 ns at tt, CI
+run of section 2.10).
 
 1.48 Two hold capacitors in one deck
 ....................................
@@ -1872,12 +1875,13 @@ At vinit the model follows the transistors' window-code record (section
 12 to 16 ns, and in 55.9 ns at code 10 against 69.7 ns, and at codes 11
 to 15 it is not isolated, with a peak of 5.01 mV against 4.97 mV (4.43
 against 4.41 mV at ss_cold). At code 7 the model isolates it in 25.2 ns,
-and the model bench's transistor run of the same first strike in 25.3 ns;
-the function deck's 32.6 ns is its second strike, which comes 2 us after
-the first, before VOUT has settled.
+and the model bench's transistor run of the same first strike in 25.7 ns
+(CI run of section 2.10); the function deck, with a finer step, gives
+27.6 ns for its first strike and 32.6 ns for its second, which comes 2 us
+after the first, before VOUT has settled.
 
 1.51 Crossings with fast MOS hot at the lowest supply
-....................................................
+.....................................................
 
 records/crossings.toml gained the specification's third crossing,
 ff_hot_low (ff MOS with bcs passives and npn, 125 C, VDDA and VDDD at
@@ -2348,6 +2352,28 @@ wall time and 219 minutes of CPU, with the same figures. A 2-core run
 therefore needs at least 110 minutes, within 10 minutes of the 120
 allowed, and was not measured; sections 1.42 and 1.44 record the attempts
 to cut the cost, and ci_two_cores is listed in signoff/pending.
+
+2.10 CI run with the model, the logic bench and the flow
+........................................................
+
+.ci/run on a clean clone of a09e619 beside the shared folder, on all 8
+cores with nothing else running and an empty HOME (2026-12-25), exited 0
+after 33.3 minutes of wall time and 236 minutes of CPU (234.4 user and
+1.5 system): 189 unit tests passed, mocir ended at SIGNOFF OPEN with only
+buffer_gain_margin failing, which is listed, its three faults caught, and
+bgr_core at SIGNOFF PASS. Every row that the CI run of section 2.9 also
+ran gave the same figure. From the start and end times of each run's
+files, the strike bench's 12 runs took 108 minutes, supply_step's 90 took
+54, startup 15 and skew 15; the new model bench took 7.3 minutes of wall
+time over its three corners, at about two and a half cores each while its
+block runs go side by side (about 16 minutes of CPU), and its planted
+fault, which reruns it at every corner, about as much again; the logic
+bench took 1.6 minutes and the flow 1.5 minutes on 8 threads. The run is
+3.3 minutes over the 30 minutes aimed at on 8 cores and 16 minutes of
+CPU over 220, which puts a 2-core run at about 120 minutes, the whole of
+CI's allowance; the 2-core time was not measured. The strike bench is
+still the largest cost (section 1.44 records the step caps tried), and
+both figures are listed in signoff/pending as ci_budget.
 
 3. Seen and left alone
 ----------------------

@@ -76,8 +76,11 @@ module mocir_model (
     // Parameters
     // -------------------------------------------------------------------------
 
-    // Nominal values are the plan's targets. The model bench replaces every
-    // one of them with a block simulation's figure through +params=FILE.
+    // Nominal values are the plan's targets. The model bench fits the level,
+    // window, comparator, switch and strike values from its block runs and
+    // passes them in through +params=FILE. The offsets and slopes come from
+    // the mismatch record, and restart_ns, which no block run fits, keeps
+    // the plan's 1 us.
     real vout_room      = 0.600;      // V, buffered core output at 27 C
     real tc_linear      = 0.0;        // V/C
     real tc_square      = 0.0;        // V/C^2

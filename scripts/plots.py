@@ -24,11 +24,11 @@ SIZE = (5.0, 3.2)
 
 
 def run_file(run, bench, corner, name):
-    """The one file NAME of BENCH at CORNER below the run folder."""
-    found = sorted(Path(run).glob(f"**/spec/{bench}/{corner}/{name}"))
-    if len(found) != 1:
-        sys.exit(f"plots: {len(found)} files {bench}/{corner}/{name} below {run}")
-    return found[0]
+    """File NAME of BENCH at CORNER in the run folder."""
+    path = Path(run) / "spec" / bench / corner / name
+    if not path.is_file():
+        sys.exit(f"plots: no {path}")
+    return path
 
 
 def temperature(run, output):

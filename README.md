@@ -24,42 +24,56 @@ branches (a supply step, start-up) isolates nothing.
 
 ## Results
 
-Every figure below is from the final CI runs of this tree (.ci/run on
-clean clones of cae3ad7 on 6 cores and of e6ee832 on 8 cores, which gave
-the same figures, 2026-12-25; design notes 2.9). In every
-bench bgr_core is the drawn core's extracted netlist (Magic's capacitance,
-with the schematic's selft=0 and nodesets added); the other cells are
-schematics, so signoff calls each row "met on the schematic". The bgr_core
-row is from signoff/bgr_core.toml, the drawn core alone, in the same runs.
-The sequencer runs as event-driven logic in every full-circuit bench but
-the supply bench. Where a cell is blank the run gave a value between the
-two corners shown, not copied here.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure
+with its conditions, source and run, the crossings beside the locked
+corners, and the plots. Every figure below is from the final CI run of this
+tree (.ci/run on a clean clone of a09e619 on 8 cores, 2026-12-25; design
+notes 2.10), which gave the same figures as the CI runs of the tree before
+the model (design notes 2.9) for every row that both ran. In every bench
+bgr_core is the drawn core's extracted netlist (Magic's capacitance, with
+the schematic's selft=0 and nodesets added); the other cells are
+schematics, so signoff calls each row "met on the schematic". The model
+rows' figures come from the real-number model, fitted at each corner to
+block runs of the same netlists. The bgr_core row is from
+signoff/bgr_core.toml, the drawn core alone, in the same run. The crossings
+column gives the worst of the seven crossing corners (make crossings,
+design notes 1.51) where the row's bench ran there. Where a cell is blank
+the row has no run at that corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_tt, strike to isolation | at most 50 ns | 32.6 ns | | | met |
-| function, strike to isolation | at most 50 ns | | 38.7 ns | 30.5 ns | met |
-| strike_peak, 200 fC, vinit and the extracted core's three worst nodes (pg_filt, load, a1), both signs | at most 10 mV | 1.93 mV | 2.19 mV | 3.20 mV | met |
-| tc_box | at most 50 ppm/C | 14.9 | 29.9 | 20.7 | met |
-| branch_mismatch_sigma, 30 samples | at most 6 mV | 5.62 mV (a second draw of 30 outside CI gave 5.17 mV, design notes 1.32) | | | met |
-| false_isolations, 90 samples | 0 | 0 | 0 (sample 20 ran with the clock stopped, listed) | 0 | met |
-| psrr_10k | at least 40 dB | 56.0 dB | 44.0 dB | 56.0 dB | met |
-| core_settle | at most 20 us | 8.92 us | 11.36 us | 11.70 us | met |
-| supply_current | at most 250 uA | 163.8 uA | | | met |
-| core_loop_pm | at least 45 deg | 55.7 | 55.0 | 48.1 | met |
-| buffer_loop_pm | at least 45 deg | 69.3 | 65.8 | 67.8 | met |
-| buffer_gain_margin (own) | at least 10 dB | 7.40 dB | 7.52 dB | 7.08 dB | pending, three recorded attempts |
-| buffer_crossings, buffer_step_rise and _fall (own) | 1, 1, 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met |
-| startup_skew rows (own), each core held down in turn | isolated, connected, 2 closed, 2 mV, 16 mV | met | met | met | met |
-| both_open rows (own), release after 64 cycles | both open, 63 to 66 cycles, 2 closed | 1, 63.0, 2 | | | met |
-| strike_1pc_peak (stretch), vinit, both signs | at most 20 mV | 1.90 mV | 1.74 mV | 1.85 mV | met |
-| psrr_10k_stretch (stretch) | at least 50 dB | 56.0 dB | 44.0 dB | 56.0 dB | printed, missed at ss_cold |
-| bgr_core drawn: DRC, own kit rules, LVS, extracted core output | 0, 0, match, 0.57 to 0.63 V | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; match; 0.6005 V | 0.6037 V | 0.6000 V | met |
-| model, logic and flow rows | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Crossings | Status |
+|---|---|---|---|---|---|---|
+| function_tt, strike to isolation | at most 50 ns | 32.6 ns | | | | met |
+| function, strike to isolation | at most 50 ns | 32.6 ns | 38.7 ns | 30.5 ns | 56.1 ns at ss_hot, and the lowered strike not isolated at ff_hot_wcs, missed | met |
+| strike_peak, 200 fC, vinit, pg_filt, load and a1, both signs, both branches | at most 10 mV | 1.93 mV | 2.19 mV | 3.20 mV | | met |
+| tc_box | at most 50 ppm/C | 14.9 | 29.9 | 20.7 | 55.5 at ff_hot_wcs, missed | met |
+| branch_mismatch_sigma, 30 samples | at most 6 mV | 5.62 mV | | | | met |
+| false_isolations, 30 samples a corner | 0 | 0 | 0 (sample 20 ran with the clock stopped, listed) | 0 | | met |
+| psrr_10k | at least 40 dB | 56.0 dB | 44.0 dB | 56.0 dB | 34.7 dB at ss_hot, missed | met |
+| core_settle | at most 20 us | 8.92 us | 11.36 us | 11.70 us | | met |
+| supply_current | at most 250 uA | 163.8 uA | | | | met |
+| core_loop_pm | at least 45 deg | 55.7 | 55.0 | 48.1 | 40.3 at ff_cold, missed | met |
+| buffer_loop_pm | at least 45 deg | 69.3 | 65.8 | 67.8 | 57.5 at ss_cold_bcs | met |
+| model_strike_agreement (model against transistors) | at most 3 mV | 0.107 mV | 0.109 mV | 0.112 mV | | met |
+| logic_bench, 28 cases and the reset test | 0 failures | 0 | | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 29.98 ns, 0.192 ns | | | | met |
+| model_tc_box (own, model) | at most 50 ppm/C | 13.9 | 30.6 | 19.4 | | met |
+| buffer_gain_margin (own) | at least 10 dB | 7.40 dB | 7.52 dB | 7.08 dB | 6.61 dB at ff_cold | pending, three recorded attempts |
+| buffer_crossings, buffer_step_rise and _fall (own) | 1, 1, 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | | met |
+| startup_skew rows (own), each core held down in turn | isolated, connected, 2 closed, 2 mV, 16 mV | met | met | met | | met |
+| both_open rows (own), release after 64 cycles | both open, 63 to 66 cycles, 2 closed | 1, 63.0, 2 | | | | met |
+| strike_1pc_peak (stretch), vinit, both signs | at most 20 mV | 1.90 mV | 1.74 mV | 1.85 mV | | met |
+| psrr_10k_stretch (stretch) | at least 50 dB | 56.0 dB | 44.0 dB | 56.0 dB | 34.7 dB at ss_hot | printed, missed at ss_cold |
+| bgr_core drawn: DRC, own kit rules, LVS, extracted core output | 0, 0, match, 0.57 to 0.63 V | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; match; 0.6005 V | 0.6037 V | 0.6000 V | | met |
 
-The strike bench at ff_hot on the worst of 30 mismatch samples (branch
+The planted faults (a Miller capacitor typo, an R0 resize carried into
+the core's schematic and layout, a dropped trip term in the sequencer, and
+sparse tie strips in the core's layout) are each caught, by
+buffer_loop_pm, model_tc_box, logic_bench and the own LU.b check. The
+strike bench at ff_hot on the worst of 30 mismatch samples (branch
 difference -14.66 mV) gave 5.72 mV (make strike-worst-mismatch, design
-notes 1.34).
+notes 1.34). On the model, 1000 mismatch-drawn parameter sets at tt gave a
+box TC of 47.2 ppm/C at worst, and a strike at every node, corner and
+window code a peak of 8.18 mV at worst (design notes 1.50).
 
 ## Commands
 
@@ -114,10 +128,11 @@ only):
 
 CI (.ci/run on a clean clone) of the tree before the extracted core took
 29 to 32 minutes on 8 cores and 89 minutes on 2 cores (design notes,
-sections 2.6 and 2.7). The final CI run of this tree took 29.6 minutes
-and 219 minutes of CPU on 8 cores, so a 2-core run needs at least 110 of
-the 120 minutes allowed; the 2-core time was not measured and is listed
-in signoff/pending as ci_two_cores (design notes 2.9).
+sections 2.6 and 2.7). The final CI run of this tree took 33.3 minutes
+and 236 minutes of CPU on 8 cores, over the aims of 30 minutes and 220
+minutes of CPU, so a 2-core run would need about 120 minutes or more of
+the 120 allowed; the 2-core time was not measured, and both are listed in
+signoff/pending (design notes 2.10).
 
 The model's records run the real-number model on parameters fitted from
 block runs at each corner: one branch over temperature at every corner and
