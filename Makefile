@@ -9,7 +9,7 @@ CELL_V   := $(STDCELL)/verilog
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes-decks window-codes window-codes-narrow strike-sweep core-restart supply-step-branch crossings strike-worst-mismatch model-temperature model-strikes plots clean
+.PHONY: all seq logic cells layout pex qarray test unit signoff strike function-transistor window-codes-decks window-codes window-codes-narrow strike-sweep core-restart supply-step-branch crossings strike-worst-mismatch model-temperature model-strikes two-strikes plots clean
 
 all: seq logic cells layout pex
 
@@ -212,6 +212,15 @@ strike-worst-mismatch: all
 	    --seed $$(sed -n 's/^seed = //p' $(WORST)/choice.txt) \
 	    --out $(WORST)/strike > $(WORST)/strike.txt; \
 	    status=$$?; cat $(WORST)/strike.txt; exit $$status
+
+# Record: a second branch struck while the first is isolated
+# 1 pC on branch A's mirror gate, then 200 fC on B's core output 1 us later,
+# at every corner.
+two-strikes: all
+	mkdir -p $(RECORDS)
+	signoff sim signoff/mocir.toml two_strikes --corner tt,ss_cold,ff_hot \
+	    --out $(RECORDS)/two_strikes > $(RECORDS)/two_strikes.txt; \
+	    status=$$?; cat $(RECORDS)/two_strikes.txt; exit $$status
 
 # Record: the model's temperature curve
 # One branch over temperature at every corner, fitted and run through the

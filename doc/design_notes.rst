@@ -1895,6 +1895,55 @@ move the core 5.84 and 7.02 mV. The PSRR miss, 0.14 dB, is the ss_hot
 loss of section 1.41 (the core alone gives 48.0 dB there); it is listed
 with the other crossings and no block was mended for it.
 
+1.52 A second strike while the first branch is isolated
+.......................................................
+
+The plan's review asked for a whole-circuit run of its finding R9: a
+mirror-gate strike on branch A, then 200 fC on B 1 us later. make
+two-strikes (benches/two_strikes.sp, 1 pC raising A's pg at 0.5 us and
+200 fC raising B's core output at 1.5 us, run to 14.5 us) ran at the three
+corners on the tree of commit f6551b4 with this deck added (signoff sim, 2026-12-25, 2.7 minutes
+of CPU a run). The table below gives what the sequencer did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - A isolated after its strike
+     - 87.4 ns
+     - 92.4 ns
+     - 84.4 ns
+   * - core A stopped (running flag low)
+     - no
+     - yes
+     - no
+   * - B isolated after its strike
+     - 24.6 ns, with A still open
+     - 25.3 ns, with A still open
+     - 33.2 ns; A, back in its hold, closed at once
+   * - last reclose of A and B
+     - 1.70 and 2.76 us
+     - 3.45 and 2.26 us
+     - 1.53 and 2.51 us
+   * - peak VOUT deviation
+     - 2.96 mV
+     - 2.94 mV
+     - 1.91 mV
+   * - gates closed at the end, VOUT against its start
+     - both, 0.001 mV
+     - both, 0.002 mV
+     - both, 0.001 mV
+
+At tt and ss_cold both gates were open together and VOUT held on the hold
+capacitor, as the sequencer's table asks; at ff_hot A had come back into
+its window before B's strike, so A closed as B opened. The pg strike at
+1 pC isolates A slowly (84 to 92 ns), as it moves the core output through
+the loop rather than directly; it is a stretch charge, and no row judges
+its isolation time.
+
 2. Simulation rate
 ------------------
 

@@ -89,8 +89,10 @@ whether that bench exists in this tree.
      - minor for the rows
      - an open gate stays open while its own trip is high
      - logic bench case; transistor run with two strikes
-     - logic bench yes (long_trip_with_pulses, tripped_stays_open,
-       second_branch_opens); the transistor run with two strikes not built
+     - yes: logic bench (long_trip_with_pulses, tripped_stays_open,
+       second_branch_opens) and make two-strikes on the transistors, both
+       gates open together at tt and ss_cold, peak 2.96 mV, both closed at
+       the end (design notes 1.52)
    * - R10
      - A short trip during the hold is missed by the synchroniser.
      - risks logic_bench

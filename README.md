@@ -106,6 +106,11 @@ core's and buffer's largest step per edge at every corner:
 
     make supply-step-branch
 
+A mirror-gate strike of 1 pC on branch A and 200 fC on branch B's core
+output 1 us later, at every corner:
+
+    make two-strikes
+
 One core and its buffer, stopped by a hold on the mirror gate and
 released, print the time to the running flag's return and to vinit's
 return within 1 % at every corner:
