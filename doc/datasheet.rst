@@ -121,111 +121,216 @@ but the gate does not reclose and the 64-cycle release cannot fire.
 4.1 Rows of the specification
 .............................
 
-The table below gives each row of the specification at the three locked
-corners, from the final CI run, with the window code at 7 and the drawn
-core's extraction in every bench. The crossings column gives the worst of
-the seven crossing corners of section 4.3 where the row's bench ran there.
+The table below lists the specification's rows with their conditions.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (source)
+   * - Row
+     - Parameter
      - Conditions
      - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Crossings
-   * - Peak VOUT deviation, strike_peak (schematic)
-     - 200 fC, 20 ps / 200 ps, either sign, either branch, at vinit, pg_filt, load and a1
+     - Source
+   * - strike_peak
+     - Peak VOUT deviation
+     - 200 fC (20 ps, 200 ps), either sign, either branch, at vinit, pg_filt, load and a1
      - at most 10 mV
-     - 1.93 mV
-     - 2.19 mV
-     - 3.20 mV
-     - not run
-   * - Box TC of VOUT, tc_box (schematic)
+     - schematic
+   * - tc_box
+     - Box TC of VOUT
      - -40 to 125 C, untrimmed, gates closed
      - at most 50 ppm/C
-     - 14.9 ppm/C
-     - 29.9 ppm/C
-     - 20.7 ppm/C
-     - 55.5 ppm/C at ff_hot_wcs (missed)
-   * - Branch difference sigma, branch_mismatch_sigma (schematic)
+     - schematic
+   * - branch_mismatch_sigma
+     - Branch difference sigma
      - 30 fixed-seed samples, 27 C, untrimmed
      - at most 6 mV
-     - 5.62 mV
-     - not run
-     - not run
-     - not run
-   * - False isolations, false_isolations (schematic)
+     - schematic
+   * - false_isolations
+     - False isolations
      - 1 V/us steps of VDDA and VDDD to 1.32 V, to 1.08 V and back, 30 samples
      - 0
-     - 0 of 30
-     - 0 of 30
-     - 0 of 30
-     - not run
-   * - PSRR at 10 kHz, psrr_10k (schematic)
+     - schematic
+   * - psrr_10k
+     - PSRR at 10 kHz
      - VDDA to VOUT, gates closed
      - at least 40 dB
-     - 56.0 dB
-     - 44.0 dB
-     - 56.0 dB
-     - 34.7 dB at ss_hot (missed)
-   * - Core settling, core_settle (schematic)
+     - schematic
+   * - core_settle
+     - Core settling
      - each core within 1 % after a 10 us supply ramp
      - at most 20 us
-     - 8.92 us
-     - 11.36 us
-     - 11.70 us
-     - not run
-   * - Supply current, supply_current (schematic)
+     - schematic
+   * - supply_current
+     - Supply current
      - VDDA and VDDD, idle, sequencer as kit transistors
      - at most 250 uA
-     - 163.8 uA
-     - not run
-     - not run
-     - not run
-   * - Strike to isolation, function_tt and function (schematic)
+     - schematic
+   * - function_tt, function
+     - Strike to isolation
      - 200 fC at branch A's vinit, both signs
      - at most 50 ns
-     - 32.6 ns
-     - 38.7 ns
-     - 30.5 ns
-     - 56.1 ns at ss_hot (missed); at ff_hot_wcs the lowered strike was not isolated (missed)
-   * - Core loop phase margin, core_loop_pm (schematic)
+     - schematic
+   * - core_loop_pm
+     - Core loop phase margin
      - Tian probe at the loop break
      - at least 45 deg
-     - 55.7 deg
-     - 55.0 deg
-     - 48.1 deg
-     - 40.3 deg at ff_cold (missed)
-   * - Buffer loop phase margin, buffer_loop_pm (schematic)
+     - schematic
+   * - buffer_loop_pm
+     - Buffer loop phase margin
      - with its load
      - at least 45 deg
-     - 69.3 deg
-     - 65.8 deg
-     - 67.8 deg
-     - 57.5 deg at ss_cold_bcs
-   * - Model against transistors, model_strike_agreement (model)
+     - schematic
+   * - model_strike_agreement
+     - Model against transistors
      - difference of peak VOUT deviation, 200 fC raised at branch A's vinit
      - at most 3 mV
-     - 0.107 mV
-     - 0.109 mV
-     - 0.112 mV
-     - not run
-   * - Peak deviation at 1 pC, strike_1pc_peak, stretch (schematic)
+     - model
+   * - strike_1pc_peak (stretch)
+     - Peak VOUT deviation at 1 pC
      - 1 pC at vinit, both signs, both branches
      - at most 20 mV
-     - 1.90 mV
-     - 1.74 mV
-     - 1.85 mV
-     - not run
-   * - PSRR at 10 kHz, psrr_10k_stretch, stretch (schematic)
+     - schematic
+   * - psrr_10k_stretch (stretch)
+     - PSRR at 10 kHz
      - as psrr_10k
      - at least 50 dB
+     - schematic
+
+The figures below are from the final CI run, each row at the three locked
+corners with the window code at 7 and the drawn core's extraction in every
+bench, and the worst of the seven crossing corners of section 4.3 where
+the row's bench ran there. A row with no line at a corner has no run
+there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Figure
+   * - strike_peak
+     - tt
+     - 1.93 mV
+   * - strike_peak
+     - ss_cold
+     - 2.19 mV
+   * - strike_peak
+     - ff_hot
+     - 3.20 mV
+   * - tc_box
+     - tt
+     - 14.9 ppm/C
+   * - tc_box
+     - ss_cold
+     - 29.9 ppm/C
+   * - tc_box
+     - ff_hot
+     - 20.7 ppm/C
+   * - tc_box
+     - crossings, worst
+     - 55.5 ppm/C at ff_hot_wcs (missed)
+   * - branch_mismatch_sigma
+     - tt
+     - 5.62 mV
+   * - false_isolations
+     - tt
+     - 0 of 30
+   * - false_isolations
+     - ss_cold
+     - 0 of 30
+   * - false_isolations
+     - ff_hot
+     - 0 of 30
+   * - psrr_10k
+     - tt
      - 56.0 dB
+   * - psrr_10k
+     - ss_cold
+     - 44.0 dB
+   * - psrr_10k
+     - ff_hot
+     - 56.0 dB
+   * - psrr_10k
+     - crossings, worst
+     - 34.7 dB at ss_hot (missed)
+   * - core_settle
+     - tt
+     - 8.92 us
+   * - core_settle
+     - ss_cold
+     - 11.36 us
+   * - core_settle
+     - ff_hot
+     - 11.70 us
+   * - supply_current
+     - tt
+     - 163.8 uA
+   * - function_tt, function
+     - tt
+     - 32.6 ns
+   * - function_tt, function
+     - ss_cold
+     - 38.7 ns
+   * - function_tt, function
+     - ff_hot
+     - 30.5 ns
+   * - function_tt, function
+     - crossings, worst
+     - 56.1 ns at ss_hot, and the lowered strike not isolated at ff_hot_wcs (missed)
+   * - core_loop_pm
+     - tt
+     - 55.7 deg
+   * - core_loop_pm
+     - ss_cold
+     - 55.0 deg
+   * - core_loop_pm
+     - ff_hot
+     - 48.1 deg
+   * - core_loop_pm
+     - crossings, worst
+     - 40.3 deg at ff_cold (missed)
+   * - buffer_loop_pm
+     - tt
+     - 69.3 deg
+   * - buffer_loop_pm
+     - ss_cold
+     - 65.8 deg
+   * - buffer_loop_pm
+     - ff_hot
+     - 67.8 deg
+   * - buffer_loop_pm
+     - crossings, worst
+     - 57.5 deg at ss_cold_bcs
+   * - model_strike_agreement
+     - tt
+     - 0.107 mV
+   * - model_strike_agreement
+     - ss_cold
+     - 0.109 mV
+   * - model_strike_agreement
+     - ff_hot
+     - 0.112 mV
+   * - strike_1pc_peak (stretch)
+     - tt
+     - 1.90 mV
+   * - strike_1pc_peak (stretch)
+     - ss_cold
+     - 1.74 mV
+   * - strike_1pc_peak (stretch)
+     - ff_hot
+     - 1.85 mV
+   * - psrr_10k_stretch (stretch)
+     - tt
+     - 56.0 dB
+   * - psrr_10k_stretch (stretch)
+     - ss_cold
      - 44.0 dB (missed)
+   * - psrr_10k_stretch (stretch)
+     - ff_hot
      - 56.0 dB
+   * - psrr_10k_stretch (stretch)
+     - crossings, worst
      - 34.7 dB at ss_hot (missed)
 
 VOUT over temperature and its supply rejection at the three corners are
@@ -247,60 +352,108 @@ model's temperature curve.
 .. list-table::
    :header-rows: 1
 
-   * - Row (source)
+   * - Row
      - Conditions
      - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - buffer_gain_margin (schematic)
+     - Source
+   * - buffer_gain_margin
      - buffer loop with its load
      - at least 10 dB
-     - 7.40 dB (missed)
-     - 7.52 dB (missed)
-     - 7.08 dB (missed)
-   * - buffer_crossings (schematic)
+     - schematic
+   * - buffer_crossings
      - 0 dB crossings of the buffer loop up to 1 GHz
      - at most 1
-     - 1
-     - 1
-     - 1
-   * - buffer_step_rise, buffer_step_fall (schematic)
+     - schematic
+   * - buffer_step_rise, buffer_step_fall
      - excursions out of 1 % after a 10 mV step
-     - at most 1
-     - 0, 0
-     - 0, 0
-     - 0, 0
-   * - startup_skew rows (schematic)
-     - each core held down through reset and released at 7 us
-     - isolated, connected, 2 closed, 2 mV, 16 mV
-     - isolated, connected, 2, 0.71 mV, 1.48 mV
-     - isolated, connected, 2, 0.76 mV, 1.38 mV
-     - isolated, connected, 2, 0.66 mV, 1.16 mV
-   * - both_open rows (schematic)
-     - both branches pushed apart and held
-     - both open, 63 to 66 cycles, 2 closed
-     - both open, 63.0 cycles, 2 closed
-     - not run
-     - not run
-   * - model_tc_box (model)
+     - at most 1 each
+     - schematic
+   * - startup_skew rows
+     - each core held down through reset and released at 7 us: dead branch isolated, live branch connected, gates closed at the end, VOUT against the mean, cores apart
+     - 1, 1, 2, at most 2 mV, at most 16 mV
+     - schematic
+   * - both_open rows
+     - both branches pushed apart and held: both open, cycles to both closed, closed while pushed
+     - 1, 63 to 66, 2
+     - schematic
+   * - model_tc_box
      - the model's VOUT from -40 to 125 C
      - at most 50 ppm/C
-     - 13.9 ppm/C
-     - 30.6 ppm/C
-     - 19.4 ppm/C
-   * - logic_bench (model)
+     - model
+   * - logic_bench
      - 28 cases and the reset test on the RTL and the netlist
      - 0 failures
-     - 0 failures in 28 cases, 0 unknown outputs
-     - not run
-     - not run
+     - model
    * - flow_violations, flow_setup_slack, flow_hold_slack
      - routed sequencer, slow and fast Liberty corners, 5 % derate
      - 0, at least 0 ns, at least 0 ns
+     - flow
+
+Their figures in the final CI run are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Figure
+   * - buffer_gain_margin
+     - tt
+     - 7.40 dB (missed)
+   * - buffer_gain_margin
+     - ss_cold
+     - 7.52 dB (missed)
+   * - buffer_gain_margin
+     - ff_hot
+     - 7.08 dB (missed)
+   * - buffer_gain_margin
+     - crossings, worst
+     - 6.61 dB at ff_cold (missed)
+   * - buffer_crossings
+     - tt
+     - 1
+   * - buffer_crossings
+     - ss_cold
+     - 1
+   * - buffer_crossings
+     - ff_hot
+     - 1
+   * - buffer_step_rise, buffer_step_fall
+     - tt
+     - 0, 0
+   * - buffer_step_rise, buffer_step_fall
+     - ss_cold
+     - 0, 0
+   * - buffer_step_rise, buffer_step_fall
+     - ff_hot
+     - 0, 0
+   * - startup_skew rows
+     - tt
+     - 1, 1, 2, 0.71 mV, 1.48 mV
+   * - startup_skew rows
+     - ss_cold
+     - 1, 1, 2, 0.76 mV, 1.38 mV
+   * - startup_skew rows
+     - ff_hot
+     - 1, 1, 2, 0.66 mV, 1.16 mV
+   * - both_open rows
+     - tt
+     - 1, 63.0, 2
+   * - model_tc_box
+     - tt
+     - 13.9 ppm/C
+   * - model_tc_box
+     - ss_cold
+     - 30.6 ppm/C
+   * - model_tc_box
+     - ff_hot
+     - 19.4 ppm/C
+   * - logic_bench
+     - no corner
+     - 0 failures in 28 cases, 0 unknown outputs
+   * - flow_violations, flow_setup_slack, flow_hold_slack
+     - slow and fast Liberty corners
      - 0, 29.98 ns, 0.192 ns
-     - not run
-     - not run
 
 The buffer's gain margin misses its own row by about 3 dB at every corner
 after three recorded attempts, and is listed as pending.
@@ -375,39 +528,37 @@ below gives its rules (iso = 1 is open).
      - both closed
 
 Any trip pulse, however short, clears its branch's hold count. The timing
-figures below come from the 200 fC strike on branch A's core output.
+figures below come from the 200 fC strike on branch A's core output. With
+both branches pushed apart and held, both gates closed 63.0 CLK cycles
+after both opened at tt (schematic, both_open bench).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (source)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Strike to isolation, worse of the two strikes (schematic, function bench)
+   * - Corner
+     - Isolation, worse strike (schematic, function bench)
+     - Isolation, first strike (schematic, model bench)
+     - Isolation, first strike (model)
+     - Re-entry to reclose (schematic, function bench)
+     - Re-entry to reclose (model)
+   * - tt
      - 32.6 ns
-     - 38.7 ns
-     - 30.5 ns
-   * - Strike to isolation, first strike alone (schematic, model bench)
      - 25.7 ns
-     - 26.0 ns
-     - 27.8 ns
-   * - Strike to isolation, first strike alone (model)
      - 25.2 ns
-     - 24.9 ns
-     - 29.4 ns
-   * - Re-entry to reclose, both strikes (schematic, function bench)
      - 505 and 524 ns
-     - 503 and 550 ns
-     - 527 and 560 ns
-   * - Re-entry to reclose (model)
      - 530 ns
+   * - ss_cold
+     - 38.7 ns
+     - 26.0 ns
+     - 24.9 ns
+     - 503 and 550 ns
      - 555 ns
+   * - ff_hot
+     - 30.5 ns
+     - 27.8 ns
+     - 29.4 ns
+     - 527 and 560 ns
      - 541 ns
-   * - Both open to both closed (schematic, both_open bench)
-     - 63.0 cycles
-     - not run
-     - not run
 
 The function bench strikes 2 us apart, so its second strike meets a branch
 that has not settled; its worse time is the second strike's. The reclose
@@ -419,19 +570,21 @@ comes 8 or 9 CLK cycles after re-entry, depending on the phase of CLK.
 The window half-width is set by WCODE. The ladder carries a copy of the
 core current, so the half-width is a ratio of rppd resistors times the
 reference and holds over process and temperature. The table below gives the
-ladder's edges at tt from the model's ladder run, and what a 200 fC vinit
-strike does at each code on the transistors (make window-codes, section
-12) and in the model (make model-strikes).
+ladder's edges from the model's ladder run, and what a 200 fC vinit strike
+does at each code on the transistors (make window-codes, section 12) and
+in the model (make model-strikes), at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - WCODE
+     - Corner
      - Nominal W (mV)
-     - Upper, lower edge at tt (mV, schematic)
-     - 200 fC vinit strike at tt (schematic, window-codes record)
-     - Raised vinit strike at tt (model)
+     - Upper, lower edge (mV, schematic)
+     - 200 fC vinit strike (schematic, window-codes record)
+     - Raised vinit strike (model)
    * - 0
+     - tt
      - 2
      - 2.38, 2.67
      - isolated in 12 to 16 ns; the branch is not back inside its narrow
@@ -439,27 +592,32 @@ strike does at each code on the transistors (make window-codes, section
        (with the strikes 6 us apart it recloses)
      - isolated in 17.1 ns, peak 0.14 mV
    * - 3
+     - tt
      - 8
      - 9.50, 10.63
      - both isolated and reclosed, 20.9 ns
      - isolated in 19.3 ns
    * - 7
+     - tt
      - 16
      - 19.00, 21.18
      - both isolated and reclosed, 32.6 ns (second strike)
      - isolated in 25.2 ns, peak 1.78 mV
    * - 9
+     - tt
      - 20
      - 23.74, 26.38
      - both isolated and reclosed, 54.7 ns (missed, at most 50 ns)
      - isolated in 33.7 ns
    * - 10
+     - tt
      - 22
      - 26.11, 29.00
      - raised strike isolated in 69.7 ns (missed), lowered not isolated,
        peak 3.04 mV
      - isolated in 55.9 ns (missed), peak 2.63 mV
    * - 11 to 15
+     - tt
      - 24 to 32
      - 28.48, 31.63 to 37.97, 42.07
      - not isolated, peak 4.97 mV
@@ -508,63 +666,72 @@ of each edge. The sequencer is the synthesisable RTL itself. The model bench
 fits every parameter at the run's corner from the block runs below and
 prints the model's figures beside the transistors'.
 
-The table below gives the fitted parameters at each corner and the model's
-figures beside the transistors' (model bench, final CI run).
+The table below gives the parameters fitted at each corner (model bench,
+final CI run). The branch curve, windows, comparator, switch and strike
+response come from the block runs on the transistors; VOUT and the first
+box TC are the model's.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter or figure (source)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - VOUT at the corner's temperature (model)
+   * - Corner
+     - VOUT (model)
+     - Box TC, model and branch curve
+     - Window edges at WCODE 7
+     - Comparator trip points
+     - Comparator delay, integrated overdrive
+     - Branch resistance, hold capacitance
+     - Switching charge, opening and closing
+     - vinit fit error, rms
+   * - tt
      - 0.6006 V
-     - 0.6035 V
-     - 0.6003 V
-   * - Box TC of the model's VOUT (model)
-     - 13.9 ppm/C
-     - 30.6 ppm/C
-     - 19.4 ppm/C
-   * - Box TC of the branch curve it is fitted to (schematic, one branch)
-     - 13.9 ppm/C
-     - 32.0 ppm/C
-     - 19.5 ppm/C
-   * - Window edges at WCODE 7, upper and lower (schematic)
+     - 13.9, 13.9 ppm/C
      - 19.0, 21.2 mV
-     - 17.6, 19.0 mV
-     - 20.0, 22.5 mV
-   * - Comparator trip points, up and down (schematic)
      - +1.11, -1.01 mV
-     - +0.51, -1.23 mV
-     - +1.32, -0.99 mV
-   * - Comparator fixed delay and integrated overdrive (schematic)
      - 12.3 ns, 45.5 mV ns
-     - 11.3 ns, 46.0 mV ns
-     - 14.3 ns, 53.6 mV ns
-   * - Branch resistance, hold capacitance (schematic)
      - 50.3 kohm, 61.1 pF
-     - 57.7 kohm, 67.2 pF
-     - 46.0 kohm, 54.8 pF
-   * - Switching charge into VOUT, opening and closing (schematic)
      - -5.24, -2.15 fC
-     - -2.51, -2.18 fC
-     - -8.86, -0.95 fC
-   * - Fit error of the vinit strike response, rms (schematic against model)
      - 0.113 mV
+   * - ss_cold
+     - 0.6035 V
+     - 30.6, 32.0 ppm/C
+     - 17.6, 19.0 mV
+     - +0.51, -1.23 mV
+     - 11.3 ns, 46.0 mV ns
+     - 57.7 kohm, 67.2 pF
+     - -2.51, -2.18 fC
      - 0.143 mV
+   * - ff_hot
+     - 0.6003 V
+     - 19.4, 19.5 ppm/C
+     - 20.0, 22.5 mV
+     - +1.32, -0.99 mV
+     - 14.3 ns, 53.6 mV ns
+     - 46.0 kohm, 54.8 pF
+     - -8.86, -0.95 fC
      - 0.115 mV
-   * - Peak VOUT deviation, 200 fC raised at branch A's vinit (model)
+
+The model's peak VOUT deviation for the 200 fC strike raised at branch A's
+vinit is set against the whole circuit's in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak, model
+     - Peak, whole circuit (schematic)
+     - Difference (limit 3 mV)
+   * - tt
      - 1.783 mV
-     - 1.590 mV
-     - 1.715 mV
-   * - The same strike, whole circuit (schematic)
      - 1.890 mV
-     - 1.698 mV
-     - 1.827 mV
-   * - Difference, model_strike_agreement (limit 3 mV)
      - 0.107 mV
+   * - ss_cold
+     - 1.590 mV
+     - 1.698 mV
      - 0.109 mV
+   * - ff_hot
+     - 1.715 mV
+     - 1.827 mV
      - 0.112 mV
 
 .. image:: plots/strike.png
