@@ -10,8 +10,6 @@ module reset_tb;
     // Settings
     // -------------------------------------------------------------------------
 
-    localparam real PERIOD     = 62.5;
-    localparam real FIRST_EDGE = 10.25;
     localparam int  EVENTS     = 20000;
     localparam int  REPORTED   = 10;
 
@@ -54,17 +52,7 @@ module reset_tb;
     // Clock, 16 MHz
     // -------------------------------------------------------------------------
 
-    initial begin
-        clk = 1'b0;
-        #(FIRST_EDGE);
-        forever begin
-            if (clock_run)
-                clk = 1'b1;
-            #(PERIOD / 2.0);
-            clk = 1'b0;
-            #(PERIOD / 2.0);
-        end
-    end
+    bench_clock clock (.run(clock_run), .clk(clk));
 
     // -------------------------------------------------------------------------
     // Unknown outputs

@@ -50,7 +50,7 @@ for view in rtl gate; do
     esac
     log=$work/reset_tb_$view.log
     iverilog -g2012 -s reset_tb -o "$work/reset_tb_$view.vvp" \
-        model/reset_tb.sv "$design" "$udp" "$cells" \
+        model/reset_tb.sv model/bench_clock.sv "$design" "$udp" "$cells" \
         > "$work/reset_tb_${view}_compile.log" 2>&1 || fail "reset test ($view) did not compile, see $work/reset_tb_${view}_compile.log"
     vvp -n "$work/reset_tb_$view.vvp" > "$log" 2>&1 || fail "reset test ($view) stopped, see $log"
     count=$(figure reset_unknowns "$log")
