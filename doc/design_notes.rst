@@ -2424,6 +2424,15 @@ CI's allowance; the 2-core time was not measured. The strike bench is
 still the largest cost (section 1.44 records the step caps tried), and
 both figures are listed in signoff/pending as ci_budget.
 
+The same .ci/run on a clean clone of the final commit c929008, which
+differs from a09e619 in documents, record targets, the plot script, a
+comment in the model and the logic bench's shared clock module, exited 0
+after 31.0 minutes of wall time and 222 minutes of CPU (220.3 user and
+1.4 system), with every figure of values.csv the same, both verdicts the
+same and every fault caught. The two runs differ by 14 minutes of CPU on
+the same work, so the CPU figure moves by several per cent from run to
+run; both are over the aims.
+
 3. Seen and left alone
 ----------------------
 

@@ -133,11 +133,11 @@ only):
 
 CI (.ci/run on a clean clone) of the tree before the extracted core took
 29 to 32 minutes on 8 cores and 89 minutes on 2 cores (design notes,
-sections 2.6 and 2.7). The final CI run of this tree took 33.3 minutes
-and 236 minutes of CPU on 8 cores, over the aims of 30 minutes and 220
-minutes of CPU, so a 2-core run would need about 120 minutes or more of
-the 120 allowed; the 2-core time was not measured, and both are listed in
-signoff/pending (design notes 2.10).
+sections 2.6 and 2.7). The final CI runs of this tree took 33.3 and
+31.0 minutes and 236 and 222 minutes of CPU on 8 cores, over the aims of
+30 minutes and 220 minutes of CPU, so a 2-core run would need about the
+whole of the 120 minutes allowed; the 2-core time was not measured, and
+the budget is listed in signoff/pending (design notes 2.10).
 
 The model's records run the real-number model on parameters fitted from
 block runs at each corner: one branch over temperature at every corner and
