@@ -269,7 +269,8 @@ that covers it. Figures name their run in the design notes.
      - design notes 2.4 and 2.7 (89 minutes on 2 cores with supply_step on
        KLU); with supply_step on Sparse CI needed 219 minutes of CPU on
        8 cores (design notes 2.9), and with the model bench, the logic
-       bench and the flow 236 minutes and 33.3 minutes of wall time
-       (design notes 2.10), about 120 minutes on 2; the 2-core time was
+       bench and the flow 236 and 222 minutes of CPU and 33.3 and 31.0
+       minutes of wall time in two runs (design notes 2.10), about 120
+       minutes on 2; the 2-core time was
        not measured and the budget is listed in signoff/pending as
        ci_budget
