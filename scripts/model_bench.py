@@ -225,15 +225,6 @@ def delay_law(overdrives, delays, trip):
     return fixed, area
 
 
-def peak_deviation(time, vout, t_strike, t_end):
-    """Largest move of VOUT from its level 10 ns before the strike, in V."""
-    level = float(np.interp(t_strike - 10e-9, time, vout))
-    window = (time >= t_strike) & (time <= t_end)
-    if not np.any(window):
-        raise BenchError("no samples after the strike")
-    return float(np.max(np.abs(vout[window] - level)))
-
-
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------

@@ -126,7 +126,7 @@ def test_fit_strike_flat_response_fails():
 
 
 # ------------------------------------------------------------------------------
-# Comparator and peak
+# Comparator and crossings
 # ------------------------------------------------------------------------------
 
 def test_delay_law_known_answer():
@@ -161,15 +161,6 @@ def test_read_curve_short_or_garbled_fails():
     garbled = "".join(f"curve {t} 0.604 0.604\n" for t in range(-40, 10, 5)) + "curve 10 nope x\n"
     with pytest.raises(ValueError):
         model_bench.read_curve(garbled)
-
-
-@pytest.mark.parametrize("up, down", [(2e-3, 1e-3), (1e-3, 2e-3)])
-def test_peak_deviation_takes_the_larger_side(up, down):
-    time = np.linspace(0.0, 10e-6, 10001)
-    vout = np.full(time.size, 0.6)
-    vout[(time > 1e-6) & (time < 2e-6)] += up
-    vout[(time > 3e-6) & (time < 4e-6)] -= down
-    assert model_bench.peak_deviation(time, vout, 0.5e-6, 9e-6) == pytest.approx(max(up, down))
 
 
 def test_first_crossing_interpolates_and_finds_both_edges():
