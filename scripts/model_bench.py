@@ -346,13 +346,18 @@ def compile_model(folder, pdk_root, top="model_tb", extra=()):
     return output
 
 
-def run_model(vvp, folder, arguments):
+def run_vvp(vvp, folder, arguments, log="model.log"):
+    """Run a compiled model bench in FOLDER and return its standard output."""
     status = subprocess.run(["vvp", "-n", str(vvp), *arguments], cwd=folder,
                             capture_output=True, text=True)
-    (folder / "model.log").write_text(status.stdout + status.stderr)
+    (folder / log).write_text(status.stdout + status.stderr)
     if status.returncode != 0 or re.search(r"FATAL|ERROR", status.stdout + status.stderr):
-        raise BenchError(f"model run failed, see {folder / 'model.log'}")
-    return parse_figures(status.stdout)
+        raise BenchError(f"model run failed, see {folder / log}")
+    return status.stdout
+
+
+def run_model(vvp, folder, arguments):
+    return parse_figures(run_vvp(vvp, folder, arguments))
 
 
 # ------------------------------------------------------------------------------

@@ -14,7 +14,6 @@ mismatch   1000 mismatch-drawn parameter sets from the curve runs of a
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -58,13 +57,8 @@ def curve(environment):
 
 def run_sets(vvp, folder, parameters, sets):
     """Box TC, branch difference (mV) and VOUT at 27 C of each set, from the model."""
-    status = subprocess.run(
-        ["vvp", "-n", str(vvp), f"+params={parameters}", f"+sets={sets}"], cwd=folder,
-        capture_output=True, text=True)
-    (folder / "sets.log").write_text(status.stdout + status.stderr)
-    if status.returncode != 0 or "FATAL" in status.stdout + status.stderr:
-        raise BenchError(f"model sets run failed, see {folder / 'sets.log'}")
-    rows = [line.split()[2:] for line in status.stdout.splitlines() if line.startswith("set ")]
+    output = bench.run_vvp(vvp, folder, [f"+params={parameters}", f"+sets={sets}"], "sets.log")
+    rows = [line.split()[2:] for line in output.splitlines() if line.startswith("set ")]
     expected = len(Path(sets).read_text().splitlines())
     if len(rows) != expected:
         raise BenchError(f"model gave {len(rows)} sets of {expected}")
@@ -113,13 +107,10 @@ def strikes(environment):
                               extra=["model/model_sweep_tb.sv"])
 
     def sweep(code):
-        status = subprocess.run(
-            ["vvp", "-n", str(vvp), f"+params={parameters}", f"+temp={environment['temp']}",
-             f"+code={code}"], cwd=folder, capture_output=True, text=True)
-        (folder / f"sweep_{code}.log").write_text(status.stdout + status.stderr)
-        if status.returncode != 0 or "FATAL" in status.stdout + status.stderr:
-            raise BenchError(f"sweep at code {code} failed")
-        return read_sweep(status.stdout, code)
+        output = bench.run_vvp(vvp, folder, [f"+params={parameters}",
+                                             f"+temp={environment['temp']}", f"+code={code}"],
+                               f"sweep_{code}.log")
+        return read_sweep(output, code)
 
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
         rows = [row for result in pool.map(sweep, CODES) for row in result]
