@@ -32,7 +32,7 @@ Vend t_end 0 {t_end}
 .control
 set num_threads=1
 set xtrtol=20
-save v(t_end) v(vout) v(iso_a) v(iso_b) v(vddd) v(xtop.vbuf_a) v(xtop.vbuf_b)
+save v(t_end) v(vout) v(iso_a) v(iso_b) v(vddd) v(xtop.vbuf_a) v(xtop.vbuf_b) v(xtop.hi_ref_a) v(xtop.lo_ref_a)
 
 * Solver
 * Sparse 1.3 in place of KLU for this deck: KLU has no absolute pivot
@@ -84,10 +84,19 @@ meas tran vout_max max v(vout) from=0.3u to=$&stop
 meas tran vout_min min v(vout) from=0.3u to=$&stop
 let vout_swing = (vout_max - vout_min) * 1e3
 
+* Least margin of the shared pair
+* vbuf_b against branch A's ladder edges, without comparator offset; a
+* negative margin means diff would rise on an ideal comparator.
+let margin = (v(xtop.hi_ref_a) - v(xtop.vbuf_b)) * 1e3
+let margin_low = (v(xtop.vbuf_b) - v(xtop.lo_ref_a)) * 1e3
+let margin = (margin lt margin_low) * margin + (margin ge margin_low) * margin_low
+meas tran diff_margin min margin from=0.3u to=$&stop
+
 if complete
   echo "false_isolations = $&count"
   echo "branch_spread_max_mv = $&spread_max"
   echo "vout_swing_mv = $&vout_swing"
+  echo "diff_margin_mv = $&diff_margin"
 else
   echo "stopped_at_us = $&reached_us"
 end

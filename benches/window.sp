@@ -36,12 +36,13 @@ set num_threads=1
 * Every code
 * The error is the worst of both edges against 2 mV x (WCODE + 1). Results
 * are kept in vectors made before the first op, which destroy leaves alone.
+* The drain offsets are those of the nbias copy and the lower string's
+* units against the diodes they copy.
 let worst = 0
 let code7_high = 0
 let code7_low = 0
-let copy_drain = 0
-let sink_gate = 0
-let nbias_gate = 0
+let copy_offset = 0
+let sink_offset = 0
 let code = 0
 while code < 16
   let bit0 = code - 2 * floor(code / 2)
@@ -74,9 +75,8 @@ while code < 16
   if code = 7
     let code7_high = high_mv
     let code7_low = low_mv
-    let copy_drain = v(xa.xladder.pd)
-    let sink_gate = v(xa.xladder.nd)
-    let nbias_gate = v(nbias)
+    let copy_offset = (v(xa.xladder.pd) - v(nbias)) * 1e3
+    let sink_offset = (v(lo_ref) - v(xa.xladder.nd)) * 1e3
   end
   destroy all
   let code = code + 1
@@ -85,9 +85,8 @@ end
 echo "window_hi_mv = $&code7_high"
 echo "window_lo_mv = $&code7_low"
 echo "window_error_pct = $&worst"
-echo "copy_drain_v = $&copy_drain"
-echo "sink_gate_v = $&sink_gate"
-echo "nbias_v = $&nbias_gate"
+echo "copy_drain_offset_mv = $&copy_offset"
+echo "sink_drain_offset_mv = $&sink_offset"
 .endc
 
 .end

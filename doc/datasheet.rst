@@ -83,7 +83,8 @@ only drive gates.
    * - WCODE[3:0]
      - input
      - static, VDDD logic
-     - window half-width, 2 mV x (WCODE + 1) nominal
+     - window half-width, 2 mV x (WCODE + 1) nominal; the edges run 19 %
+       (upper) and 32 % (lower) wider at tt (section 6)
    * - ISO_A, ISO_B
      - output
      - VDDD logic
@@ -108,7 +109,8 @@ are tt (1.2 V, 27 C), ss_cold (ss MOS with wcs passives and npn, 1.08 V,
    * - CLK
      - 16 MHz, 0.5 ns edges; it must run whenever a gate is open
    * - WCODE
-     - 7 (16 mV nominal) for every figure below unless stated
+     - 7 (16 mV nominal, edges at 19.0 and 21.2 mV at tt) for every figure
+       below unless stated
    * - VOUT load
      - 1 pF of gate (an LDO error amplifier)
 
@@ -346,8 +348,8 @@ plotted below (schematic, tc and psrr benches of the final CI run).
 ............
 
 The project holds the rows below beside the specification's. They guard
-the buffer's settling, the running flags and the both-open release, and the
-model's temperature curve.
+the window ladder's steps, the buffer's settling, the running flags and the
+both-open release, and the model's temperature curve.
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +358,14 @@ model's temperature curve.
      - Conditions
      - Limit
      - Source
+   * - window_upper_code7, window_lower_code7
+     - each edge of one branch's ladder at WCODE 7, gate closed
+     - 14.4 to 17.6 mV (16 mV within 10 %)
+     - schematic
+   * - window_step_error
+     - worst edge against 2 mV x (WCODE + 1), WCODE 0 to 15
+     - at most 10 %
+     - schematic
    * - buffer_gain_margin
      - buffer loop with its load
      - at least 10 dB
@@ -397,6 +407,24 @@ Their figures in the final CI run are given below.
    * - Row
      - Corner
      - Figure
+   * - window_upper_code7, window_lower_code7
+     - tt
+     - 19.00, 21.18 mV (missed)
+   * - window_upper_code7, window_lower_code7
+     - ss_cold
+     - 17.58 (met), 18.99 mV (missed)
+   * - window_upper_code7, window_lower_code7
+     - ff_hot
+     - 20.01, 22.53 mV (missed)
+   * - window_step_error
+     - tt
+     - 33.3 % (missed)
+   * - window_step_error
+     - ss_cold
+     - 22.9 % (missed)
+   * - window_step_error
+     - ff_hot
+     - 41.5 % (missed)
    * - buffer_gain_margin
      - tt
      - 7.40 dB (missed)
@@ -456,7 +484,9 @@ Their figures in the final CI run are given below.
      - 0, 29.98 ns, 0.192 ns
 
 The buffer's gain margin misses its own row by about 3 dB at every corner
-after three recorded attempts, and is listed as pending.
+after three recorded attempts, and is listed as pending. The window rows
+are missed at every corner after three recorded attempts (section 6) and
+are listed as pending.
 
 4.3 Crossings
 .............
@@ -570,9 +600,9 @@ comes 8 or 9 CLK cycles after re-entry, depending on the phase of CLK.
 The window half-width is set by WCODE. The ladder carries a copy of the
 core current, so the half-width is a ratio of rppd resistors times the
 reference and holds over process and temperature. The table below gives the
-ladder's edges from the model's ladder run, and what a 200 fC vinit strike
-does at each code on the transistors (make window-codes, section 12) and
-in the model (make model-strikes), at tt.
+ladder's edges from the window bench (final CI run), and what a 200 fC vinit
+strike does at each code on the transistors (make window-codes, section 12)
+and in the model (make model-strikes), at tt.
 
 .. list-table::
    :header-rows: 1
@@ -623,9 +653,14 @@ in the model (make model-strikes), at tt.
      - not isolated, peak 4.97 mV
      - not isolated, peak 5.01 mV
 
-The edges run 19 % (upper) and 32 % (lower) above their nominal steps,
-from the drain voltage of the ladder's copy of nbias, and lie within
-0.3 mV of a straight line in WCODE + 1. Over every code, node and sign the model's
+The edges at WCODE 7 run 19 % (upper) and 32 % (lower) above their
+nominal 16 mV at tt, 10 and 19 % at ss_cold and 25 and 41 % at ff_hot,
+from the drain voltages of the ladder's copies of the core current, and
+lie within 0.3 mV of a straight line in WCODE + 1. The own rows that hold
+them within 10 % (section 4.2) are missed and listed. Cascoding the copies
+brings every edge within 3 to 10 %, but at 16 mV the branch-difference
+window then leaves too little margin for false_isolations with this
+core's mismatch (design notes 1.53). Over every code, node and sign the model's
 worst peak deviation is 6.81, 5.30 and 8.18 mV at tt, ss_cold and ff_hot
 (make model-strikes), on strikes that stay inside the wide windows of
 codes 11 to 15.
@@ -859,7 +894,7 @@ every unknown output.
 
 The plan's review findings, with the failing case, its fix and the test
 that covers it, are kept in the design review table (doc/design_review.rst,
-findings R1 to R12 and L1 to L12). Each design failure met on the way is
+findings R1 to R12 and L1 to L13). Each design failure met on the way is
 in the design notes with its cause and fix.
 
 12. Runs

@@ -1944,6 +1944,122 @@ its window before B's strike, so A closed as B opened. The pg strike at
 the loop rather than directly; it is a stretch charge, and no row judges
 its isolation time.
 
+1.53 Window ladder steps
+........................
+
+The window bench (benches/window.sp) takes one branch with its gate closed
+and the code pins driven by kit buffers on VDDD, finds the operating point
+at each of the 16 codes and reads each edge as hi_ref - vbuf and
+vbuf - lo_ref. Three own rows hold both edges at WCODE 7 within 10 % of
+16 mV and every edge at every code within 10 % of 2 mV x (WCODE + 1). On
+the ladder as drawn they fail at every corner (signoff sim, extracted
+core, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper, lower edge at WCODE 7
+     - Worst error over the codes
+   * - tt
+     - 19.00, 21.18 mV
+     - 33.3 %
+   * - ss_cold
+     - 17.58, 18.99 mV
+     - 22.9 %
+   * - ff_hot
+     - 20.01, 22.53 mV
+     - 41.5 %
+
+The edges are straight in WCODE + 1, so the error is one of gain. The
+device currents at the operating point (a copy of the window deck with
+the currents printed) give the cause. The ladder's copy XMN1 of the nbias
+unit sits with its drain on the PMOS diode, 0.38 V (tt) to 0.66 V (ff_hot)
+above the core's nbias diode, and in weak inversion it carries 15.5, 6.9
+and 21.5 % more than a copy held at the diode's voltage (2.371 against
+2.053 uA at tt). The PMOS units follow their diode within 0.4 %. The lower
+string's NMOS units sit about 0.3 V above their diode and carry 10 to 12 %
+more than a unit of it. The remaining 2.5 % at every corner is the core's
+nbias unit (2.05 uA at tt) over its 2 uA design value, as the unit
+resistors track R3.
+
+Each attempt below kept the ladder's strings, code switches and pins and
+mended the copies' drain voltages with cascodes. The window figures are
+from signoff sim of the window bench (attempt 2's without its nodesets,
+which only start the operating point) and the supply_step figures from
+signoff sim of supply_step at the three corners, 30 samples each, on
+copies of the tree with the attempt's ladder (2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Window at WCODE 7, worst error over the codes
+     - supply_step
+   * - 1: XMN1 cascoded, its gate from a stack that repeats the cascode
+       and the nbias diode at a quarter of their width, fed by a bias leg
+       of its own from nbias; one cascode between the lower string's
+       switches and its far end, its gate from a stack that repeats a
+       lower unit, fed from the PMOS diode
+     - 16.58, 16.68 mV at tt; 16.37, 16.45 at ss_cold; 16.83, 17.02 at
+       ff_hot; 6.8, 5.1 and 9.7 %
+     - one false isolation (ff_hot sample 30, diff margin -3.78 mV);
+       tt samples 17 and 30 stopped with the timestep too small at 1.24
+       and 1.39 us; ss_cold sample 6 found no operating point; the 86
+       runs that ended took 112 minutes, and tt sample 19 was stopped
+       after 15 minutes
+   * - 2: as 1, with a cascode for each unit group of the lower string
+       ahead of its switch and nodesets at the new nodes' levels at tt
+     - 16.58, 16.68 mV at tt; 16.37, 16.44 at ss_cold; 16.83, 17.03 at
+       ff_hot; 4.3, 2.9 and 6.5 %
+     - of the 70 runs that ended, 69 had no false isolation (least
+       margin 3.82 mV, ff_hot sample 10) and tt sample 19 found no
+       operating point; the run was stopped after 25 minutes, with tt
+       sample 18 and ss_cold samples 8, 9, 16, 25 and 30 still in their
+       operating points after 8 to 22 minutes of CPU and 14 ff_hot
+       samples not ended
+   * - 3: as 1, with 2 uA in each bias leg, so that the cascode gates are
+       stiffer while the operating point is sought
+     - 16.60, 16.70 mV at tt; 16.43, 16.51 at ss_cold; 16.81, 17.00 at
+       ff_hot; 7.0, 5.4 and 9.6 %
+     - the three samples that failed in attempt 1, run alone in plain
+       ngspice on that run's decks with this ladder: ff_hot
+       sample 30 one false isolation (branches 20.2 mV apart, margin
+       -3.77 mV), tt samples 17 and 30 ran through with no false
+       isolation and margins of 0.97 and -2.27 mV
+
+Each attempt meets the window rows and breaks false_isolations, which
+the ladder as drawn meets: attempts 1 and 3 with a false isolation,
+attempts 1 and 2 with runs that give no figure, and each with operating
+points several times slower. The margin printed by supply_step is
+the least distance of vbuf_b from branch A's ladder edges during the
+edges, without comparator offset. Adding devices to the ladder redraws
+every mismatch sample, and the draw of attempts 1 and 3 holds a pair
+18.2 mV apart at tt (sample 30, 20.2 mV at ff_hot), beyond a 16.6 mV
+window before any supply edge: diff is high from the start, and the
+first edge that moves VOUT past either branch's own edge opens a gate.
+With the branch difference sigma at 5.6 to 5.8 mV (the tree's draw and
+attempt 2's, against the 6 mV limit) a 16 mV window stands about 2.8
+sigma out, so a pair beyond it
+comes in about one draw of 30 samples in ten (normal estimate), and a
+supply edge moves the branches apart by 2 to 3 mV more. The window the
+specification names therefore holds false_isolations only with a smaller
+branch difference (the core revision, listed) or a smaller supply-edge
+share (listed). The ladder stays as drawn, the three window rows stay
+listed with the figures above, and the margin of each supply_step sample
+is now printed.
+
+Operating points were slower with every attempt. Over the first 70
+supply_step decks, the operating point alone on Sparse with a 150 s
+limit found no solution within the limit in 3 decks with the ladder as
+drawn, 8 with attempt 1 and 6 with attempt 3. The ladder as drawn with
+only its strings shortened to give 16.75 and 17.01 mV at tt missed in 4
+and took over 60 s in 11, against 3 and 4, so the narrower window by itself
+makes the operating point harder. On KLU the 70 operating points of
+attempt 1 took 462 s in all against about 3000 on Sparse, but two decks
+ended in a NaN in an npn13G2 unit, and the supply_step deck stays on
+Sparse.
+
 2. Simulation rate
 ------------------
 
@@ -2469,9 +2585,6 @@ are not fixed:
   raising strike).
 - The kit's DRC deck does not flag two wide lines too close to each other
   (section 1.20); the own kit-rule check does.
-- The tap ladder's windows run 16 % (upper) and 30 % (lower) above their
-  nominal 2 mV steps in block runs (section 1.15), from the nbias copy's
-  drain voltage; nothing was trimmed.
 - The 1 pC strikes at ss_cold left six strikes unsettled 9 us apart (a
   stretch row, which gates nothing).
 - In the signoff run of section 2.6 and again in the final CI run (strike
@@ -2522,6 +2635,13 @@ are not fixed:
   on the routed sequencer gives 15 density and coverage markers of an
   unfilled 140 um block, and no other rule; the flow's DRC is not part of
   the flow rows.
+- In attempt 1 of section 1.53 two supply_step samples stopped with the
+  timestep too small as vbuf_b crossed branch A's ladder edge, and ngspice
+  named an npn13G2 unit of core A; the first device to go NaN was not
+  looked for, as the attempt was not kept.
+- On KLU two of 70 supply_step operating points ended in a NaN in an
+  npn13G2 unit after gmin and source stepping failed (section 1.53); not
+  traced further.
 - The logic bench avoids events that land at exactly the same time in the
   zero-delay model, such as both cores restarting together, whose outcome
   depends on the simulator's event order. The reset test cannot see a

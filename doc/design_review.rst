@@ -274,3 +274,8 @@ that covers it. Figures name their run in the design notes.
        minutes on 2; the 2-core time was
        not measured and the budget is listed in signoff/pending as
        ci_budget
+   * - L13
+     - Window edges at WCODE 7 sit at 19.0 and 21.2 mV against 16.
+     - every row judged on a wider window
+     - cascoded copies met it but broke false_isolations; listed
+     - window bench, three own rows (design notes 1.53)

@@ -57,6 +57,8 @@ the row has no run at that corner.
 | logic_bench, 28 cases and the reset test | 0 failures | 0 | | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 29.98 ns, 0.192 ns | | | | met |
 | model_tc_box (own, model) | at most 50 ppm/C | 13.9 | 30.6 | 19.4 | | met |
+| window_upper_code7, window_lower_code7 (own), each ladder edge at WCODE 7 | 14.4 to 17.6 mV | 19.00, 21.18 mV | 17.58, 18.99 mV | 20.01, 22.53 mV | | pending, three recorded attempts |
+| window_step_error (own), every edge against 2 mV x (WCODE + 1) | at most 10 % | 33.3 % | 22.9 % | 41.5 % | | pending, three recorded attempts |
 | buffer_gain_margin (own) | at least 10 dB | 7.40 dB | 7.52 dB | 7.08 dB | 6.61 dB at ff_cold | pending, three recorded attempts |
 | buffer_crossings, buffer_step_rise and _fall (own) | 1, 1, 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | | met |
 | startup_skew rows (own), each core held down in turn | isolated, connected, 2 closed, 2 mV, 16 mV | met | met | met | | met |
@@ -64,6 +66,14 @@ the row has no run at that corner.
 | strike_1pc_peak (stretch), vinit, both signs | at most 20 mV | 1.90 mV | 1.74 mV | 1.85 mV | | met |
 | psrr_10k_stretch (stretch) | at least 50 dB | 56.0 dB | 44.0 dB | 56.0 dB | 34.7 dB at ss_hot | printed, missed at ss_cold |
 | bgr_core drawn: DRC, own kit rules, LVS, extracted core output | 0, 0, match, 0.57 to 0.63 V | 0 errors; 18.4 um and 0.275 um against 20 and 0.22 um; match; 0.6005 V | 0.6037 V | 0.6000 V | | met |
+
+The window ladder's edges run 19 % (upper) and 32 % (lower) over their
+nominal 2 mV steps at tt, so every row is judged on a window wider than
+the specification's 16 mV. Cascoding the ladder's copies of the core
+current brings every edge within 10 %, but at 16 mV the branch-difference
+window then leaves too little margin for false_isolations with the
+core's mismatch, so the ladder is unchanged and the three window rows are
+listed (design notes 1.53).
 
 The planted faults (a Miller capacitor typo, an R0 resize carried into
 the core's schematic and layout, a dropped trip term in the sequencer, and
