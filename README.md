@@ -48,7 +48,7 @@ the row has no run at that corner.
 | tc_box | at most 50 ppm/C | 14.9 | 29.9 | 20.7 | 55.5 at ff_hot_wcs, missed | met |
 | branch_mismatch_sigma, 30 samples | at most 6 mV | 5.62 mV | | | | met |
 | false_isolations, 30 samples a corner | 0 | 0 | 0 (sample 20 ran with the clock stopped, listed) | 0 | | met |
-| psrr_10k | at least 40 dB | 56.0 dB | 44.0 dB | 56.0 dB | 34.7 dB at ss_hot, missed | met |
+| psrr_10k | at least 40 dB | 56.0 dB | 44.0 dB | 56.0 dB | 34.7 dB at ss_hot, missed | missed at ss_hot and ff_hot_low, listed |
 | core_settle | at most 20 us | 8.92 us | 11.36 us | 11.70 us | | met |
 | supply_current | at most 250 uA | 163.8 uA | | | | met |
 | core_loop_pm | at least 45 deg | 55.7 | 55.0 | 48.1 | 40.3 at ff_cold, missed | met |
