@@ -43,6 +43,12 @@ drawn core's extraction in its place, which signoff calls "met on the
 schematic"), the extracted core alone, and the real-number model. The runs
 that made them are listed in section 12.
 
+The final CI run ended SIGNOFF OPEN for the macro (signoff/mocir.toml):
+every row that fails, the three window rows of section 4.2 and the
+buffer's gain margin, is listed as pending, and its three planted faults
+were caught. The drawn core alone (signoff/bgr_core.toml) ended SIGNOFF
+PASS.
+
 2. Pins
 -------
 
@@ -150,7 +156,9 @@ The table below lists the specification's rows with their conditions.
      - schematic
    * - false_isolations
      - False isolations
-     - 1 V/us steps of VDDA and VDDD to 1.32 V, to 1.08 V and back, 30 samples
+     - 1 V/us steps of VDDA and VDDD to 1.32 V, to 1.08 V and back, 30
+       samples; the margin printed is the least distance of vbuf_b from
+       branch A's ladder edges during the steps, without comparator offset
      - 0
      - schematic
    * - psrr_10k
@@ -237,13 +245,13 @@ there.
      - 5.62 mV
    * - false_isolations
      - tt
-     - 0 of 30
+     - 0 of 30, least margin 4.22 mV
    * - false_isolations
      - ss_cold
-     - 0 of 30
+     - 0 of 30, least margin 4.26 mV
    * - false_isolations
      - ff_hot
-     - 0 of 30
+     - 0 of 30, least margin 2.68 mV
    * - psrr_10k
      - tt
      - 56.0 dB
@@ -657,10 +665,9 @@ The edges at WCODE 7 run 19 % (upper) and 32 % (lower) above their
 nominal 16 mV at tt, 10 and 19 % at ss_cold and 25 and 41 % at ff_hot,
 from the drain voltages of the ladder's copies of the core current, and
 lie within 0.3 mV of a straight line in WCODE + 1. The own rows that hold
-them within 10 % (section 4.2) are missed and listed. Cascoding the copies
-brings every edge within 3 to 10 %, but at 16 mV the branch-difference
-window then leaves too little margin for false_isolations with this
-core's mismatch (design notes 1.53). Over every code, node and sign the model's
+them within 10 % (section 4.2) are missed and listed, as a window of
+16 mV leaves too little margin for false_isolations with the cores'
+present mismatch (design notes 1.53). Over every code, node and sign the model's
 worst peak deviation is 6.81, 5.30 and 8.18 mV at tt, ss_cold and ff_hot
 (make model-strikes), on strikes that stay inside the wide windows of
 codes 11 to 15.
@@ -857,7 +864,7 @@ signoff/bgr_core.toml in the final CI run, and the own kit-rule check).
 
 The specification's rows, the project's own rows and the planted faults
 are judged by signoff, and the project's scripts have their own unit tests
-(189 in the final CI run). The four planted faults below are patches that
+(187 in the final CI run). The four planted faults below are patches that
 signoff applies to a copy of the tree; each must turn a passing item into
 a failing one.
 
@@ -900,8 +907,8 @@ in the design notes with its cause and fix.
 12. Runs
 --------
 
-The figures of this datasheet come from the runs below, all on
-2026-12-25.
+The figures of this datasheet come from the runs below, on 2026-12-25
+and, for the final CI run, 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -909,9 +916,9 @@ The figures of this datasheet come from the runs below, all on
    * - Run
      - What ran
    * - Final CI run
-     - .ci/run on a clean clone of commit a09e619 on 8 cores with an
+     - .ci/run on a clean clone of commit e799596 on 8 cores with an
        empty HOME: the unit tests and signoff run of signoff/mocir.toml and
-       signoff/bgr_core.toml (design notes 2.10)
+       signoff/bgr_core.toml (design notes 2.11)
    * - make crossings
      - each block's shortest bench at the seven crossing corners, tree of
        commit b68a4df (design notes 1.51)

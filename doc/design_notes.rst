@@ -2549,6 +2549,29 @@ same and every fault caught. The two runs differ by 14 minutes of CPU on
 the same work, so the CPU figure moves by several per cent from run to
 run; both are over the aims.
 
+2.11 CI run with the window bench
+.................................
+
+.ci/run on a clean clone of e799596 beside the shared folder, on all 8
+cores with nothing else running and an empty HOME (2026-12-26), exited 0
+after 39.7 minutes of wall time and 281 minutes of CPU (279.2 user and
+1.6 system): 187 unit tests passed, mocir ended at SIGNOFF OPEN with the
+three window rows and buffer_gain_margin failing, all listed, and its
+three faults caught, and bgr_core at SIGNOFF PASS. Every row that the
+runs of section 2.10 also ran gave the same figure. The new window bench
+took 1.7 minutes over its three corners. From the start and end times of
+each run's files the strike bench took 127 minutes, supply_step 57,
+skew 19, startup 18, function 6 and the faults 5 minutes of wall time;
+the strike and skew decks did not change, and took 19 and 4 minutes more
+than in section 2.10, so most of the rise from 236 and 222 minutes is
+the run-to-run spread of section 2.10 and the machine, not the added
+bench. At ss_cold the window bench found the operating point of code 5
+only through ngspice's transient fallback; its edges, 13.19 and
+14.25 mV, lie within 0.02 mV of the line through codes 4 and 6. The run
+is 9.7 minutes over the 30 minutes aimed at on 8 cores and 61 minutes of
+CPU over 220, so a 2-core run would take well over CI's 120 minutes;
+the 2-core time was not measured, and ci_budget stays listed.
+
 3. Seen and left alone
 ----------------------
 
@@ -2639,6 +2662,13 @@ are not fixed:
   timestep too small as vbuf_b crossed branch A's ladder edge, and ngspice
   named an npn13G2 unit of core A; the first device to go NaN was not
   looked for, as the attempt was not kept.
+- The ladder's copy XMN1 and the core's nbias diode are each 2 by 2 um,
+  so by the kit's NMOS threshold mismatch (3.9 mV um) each copies with
+  about 6 % sigma in weak inversion and the pair with about 8 %, near the
+  10 % that the window rows allow (estimate, not run).
+- Adding a device anywhere in the macro redraws every mismatch sample at
+  signoff's fixed seeds (section 1.53), so the 30 samples of
+  false_isolations change with any change of the netlist.
 - On KLU two of 70 supply_step operating points ended in a NaN in an
   npn13G2 unit after gmin and source stepping failed (section 1.53); not
   traced further.

@@ -27,9 +27,12 @@ branches (a supply step, start-up) isolates nothing.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure
 with its conditions, source and run, the crossings beside the locked
 corners, and the plots. Every figure below is from the final CI run of this
-tree (.ci/run on a clean clone of a09e619 on 8 cores, 2026-12-25; design
-notes 2.10), which gave the same figures as the CI runs of the tree before
-the model (design notes 2.9) for every row that both ran. In every bench
+tree (.ci/run on a clean clone of e799596 on 8 cores, 2026-12-26; design
+notes 2.11), which gave the same figures as the CI runs of a09e619 and
+c929008 (design notes 2.10) for every row that both ran. That run ended
+SIGNOFF OPEN for signoff/mocir.toml, with every failing row (the window
+rows and buffer_gain_margin) listed in signoff/pending and its three
+faults caught, and SIGNOFF PASS for signoff/bgr_core.toml. In every bench
 bgr_core is the drawn core's extracted netlist (Magic's capacitance, with
 the schematic's selft=0 and nodesets added); the other cells are
 schematics, so signoff calls each row "met on the schematic". The model
@@ -47,7 +50,7 @@ the row has no run at that corner.
 | strike_peak, 200 fC, vinit, pg_filt, load and a1, both signs, both branches | at most 10 mV | 1.93 mV | 2.19 mV | 3.20 mV | | met |
 | tc_box | at most 50 ppm/C | 14.9 | 29.9 | 20.7 | 55.5 at ff_hot_wcs, missed | met |
 | branch_mismatch_sigma, 30 samples | at most 6 mV | 5.62 mV | | | | met |
-| false_isolations, 30 samples a corner | 0 | 0 | 0 (sample 20 ran with the clock stopped, listed) | 0 | | met |
+| false_isolations, 30 samples a corner | 0 | 0, least margin 4.22 mV | 0, least margin 4.26 mV (sample 20 ran with the clock stopped, listed) | 0, least margin 2.68 mV | | met |
 | psrr_10k | at least 40 dB | 56.0 dB | 44.0 dB | 56.0 dB | 34.7 dB at ss_hot, missed | missed at ss_hot and ff_hot_low, listed |
 | core_settle | at most 20 us | 8.92 us | 11.36 us | 11.70 us | | met |
 | supply_current | at most 250 uA | 163.8 uA | | | | met |
@@ -69,11 +72,9 @@ the row has no run at that corner.
 
 The window ladder's edges run 19 % (upper) and 32 % (lower) over their
 nominal 2 mV steps at tt, so every row is judged on a window wider than
-the specification's 16 mV. Cascoding the ladder's copies of the core
-current brings every edge within 10 %, but at 16 mV the branch-difference
-window then leaves too little margin for false_isolations with the
-core's mismatch, so the ladder is unchanged and the three window rows are
-listed (design notes 1.53).
+the specification's 16 mV. A window of 16 mV leaves too little margin
+for false_isolations with the cores' present mismatch, so the three
+window rows are listed (design notes 1.53).
 
 The planted faults (a Miller capacitor typo, an R0 resize carried into
 the core's schematic and layout, a dropped trip term in the sequencer, and
@@ -147,7 +148,9 @@ sections 2.6 and 2.7). The final CI runs of this tree took 33.3 and
 31.0 minutes and 236 and 222 minutes of CPU on 8 cores, over the aims of
 30 minutes and 220 minutes of CPU, so a 2-core run would need about the
 whole of the 120 minutes allowed; the 2-core time was not measured, and
-the budget is listed in signoff/pending (design notes 2.10).
+the budget is listed in signoff/pending (design notes 2.10). The final CI
+run of this tree, with the window bench added, took 39.7 minutes and
+281 minutes of CPU (design notes 2.11).
 
 The model's records run the real-number model on parameters fitted from
 block runs at each corner: one branch over temperature at every corner and
