@@ -84,7 +84,11 @@ end
 
 echo "window_hi_mv = $&code7_high"
 echo "window_lo_mv = $&code7_low"
-echo "window_error_pct = $&worst"
+* The worst error is printed only once every code has run, so a loop cut
+* short leaves the row without a figure rather than with a small one.
+if code = 16
+  echo "window_error_pct = $&worst"
+end
 echo "copy_drain_offset_mv = $&copy_offset"
 echo "sink_drain_offset_mv = $&sink_offset"
 .endc
